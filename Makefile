@@ -1,0 +1,51 @@
+# tinfoil-steer build and test
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/tinfoil_steer.toml
+
+LEAVES := $(basename $(notdir $(wildcard xschem/ts_*.sch)))
+LEAF_NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
+
+.PHONY: all setup netlists test signoff clean
+.DELETE_ON_ERROR:
+
+all: netlists
+
+netlists: $(LEAF_NETLISTS) logic
+
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
+
+# xschem needs its own folder under HOME, and undo in memory when several run at once.
+# A leaf with parameters has a symbol, and xschem writes the parameters only for a
+# subcircuit below a top level, so such a leaf is netlisted under a one-instance top.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D)/wrap $(HOME)/.xschem
+	@if [ -f xschem/$*.sym ]; then \
+	  printf 'v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\nC {$*.sym} 0 0 0 0 {name=x1}\n' > $(@D)/wrap/$*_top.sch; \
+	  $(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o $(@D)/wrap $(@D)/wrap/$*_top.sch; \
+	  awk '/^\.subckt $* /{keep=1} keep{print} /^\.ends/{keep=0}' $(@D)/wrap/$*_top.spice > $@; \
+	else \
+	  $(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<; \
+	fi
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+clean:
+	rm -rf build
+
+include synth/logic.mk
+
+# setup: packages that the tests and benches import, then every netlist
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(MAKE) netlists
+
+# test: unit tests of the measurement code and the logic, then the whole circuit at typical
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) logic-bench logic-reset
+	signoff sim $(CONFIG) function --corner tt
+
+signoff: netlists
+	signoff run $(CONFIG)

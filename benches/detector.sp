@@ -1,0 +1,52 @@
+tinfoil-steer process detector, class and margins at one corner
+.param process_class=0
+
+* supply with a 100 ns ramp through a kit resistor
+vsupply supply 0 pwl(0 0 100n {vdd})
+xfeed supply vdda_det 0 sky130_fd_pr__res_high_po W=5 L=1 mult=10 m=10
+xdecouple vdda_det 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+
+* detector as placed in the IP
+xref vdda_det 0 iref_a iref_b vref ref_ok ts_pnp_ref
+xsensor vdda_det 0 vref isense_a isense_b ts_pmos_sensor
+xcompa vdda_det 0 isense_a iref_a c0 ts_rgc_comparator
+xcompb vdda_det 0 isense_b iref_b c1 ts_rgc_comparator
+
+* flip-flop inputs as loads
+xloada c0 0 0 vdda_det vdda_det c0_load sky130_fd_sc_hd__inv_1
+xloadb c1 0 0 vdda_det vdda_det c1_load sky130_fd_sc_hd__inv_1
+
+* replica for the sensed ratios, outputs held at the comparators' input levels
+vreplica replica_in 0 pwl(0 0 100n {vdd})
+xrfeed replica_in rsupply 0 sky130_fd_pr__res_high_po W=5 L=1 mult=10 m=10
+xrref rsupply 0 riref_a riref_b rvref rref_ok ts_pnp_ref
+xrsensor rsupply 0 rvref risense_a risense_b ts_pmos_sensor
+vsense_a risense_a 0 {vdd-0.76}
+vsense_b risense_b 0 {vdd-0.76}
+viref_a riref_a 0 {vdd/2}
+viref_b riref_b 0 {vdd/2}
+
+.tran 1n 3u
+.meas tran c0_level find v(c0) at=2.9u
+.meas tran c1_level find v(c1) at=2.9u
+.meas tran supply_current avg i(vsupply) from=2u to=3u
+.meas tran sense_a avg i(vsense_a) from=2.8u to=3u
+.meas tran sense_b avg i(vsense_b) from=2.8u to=3u
+.meas tran trip_a avg i(viref_a) from=2.8u to=3u
+.meas tran trip_b avg i(viref_b) from=2.8u to=3u
+.meas tran c0 param='c0_level > vdd/2 ? 1 : 0'
+.meas tran c1 param='c1_level > vdd/2 ? 1 : 0'
+.meas tran ratio_a param='-sense_a/trip_a'
+.meas tran ratio_b param='-sense_b/trip_b'
+.meas tran margin_a_pct param='process_class < 0 ? 100*(1-ratio_a) : 100*(ratio_a-1)'
+.meas tran margin_b_pct param='process_class > 0 ? 100*(ratio_b-1) : 100*(1-ratio_b)'
+.meas tran det_power_mw param='-1000*vdd*supply_current'
+.meas tran input_a find v(isense_a) at=2.9u
+.meas tran input_b find v(isense_b) at=2.9u
+
+.save v(c0) v(c1) i(vsupply) i(vsense_a) i(vsense_b) i(viref_a) i(viref_b) v(isense_a) v(isense_b)
+
+.control
+set num_threads=1
+.endc
+.end

@@ -1,0 +1,61 @@
+* bench harness: supplies, clock, reference current, reset and output loads around tinfoil_steer
+
+.subckt ts_harness nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 outp outn cal_done class0 class1 class_flag
++ vdda vddd
++ vdd=1.8 range_ma=2 tramp=10n trst=40n trange=1
+
+* supplies
+* Both supplies ramp from zero through a package-like source impedance.
+Vsa nsa 0 PWL(0 0 {tramp} {vdd})
+Rsa nsa vdda 0.5
+Csa vdda 0 200p
+Vsd nsd 0 PWL(0 0 {tramp} {vdd})
+Rsd nsd vddd 0.5
+Csd vddd 0 200p
+
+* reset
+* rst_n stays low until both supplies are above 1.7 V.
+Vrst nrst 0 PWL(0 0 {trst} 0 {trst+0.2n} {vdd})
+Rrst nrst rst_n 1k
+
+* 200 MHz clock, rising edges at 5 ns multiples, 100 ps edges
+Vclk nclk 0 PULSE(0 {vdd} 0 100p 100p 2.4n 5n)
+Rclk nclk clk 50
+
+* range select, dropped to the 1 mA range at trange
+Vrng nrng 0 PWL(0 {(range_ma > 1.5) ? vdd : 0} {trange} {(range_ma > 1.5) ? vdd : 0} {trange+1n} 0)
+Rrng nrng range2 1k
+
+* reference current drawn out of the pin, with the source's own impedance
+Iref iref 0 50u
+Rref iref 0 1meg
+Cref iref 0 1p
+
+* data through the driving gates' impedance
+Rd0 nd0 d0 50
+Rd1 nd1 d1 50
+Rd2 nd2 d2 50
+Rd3 nd3 d3 50
+Rd4 nd4 d4 50
+Rd5 nd5 d5 50
+Rd6 nd6 d6 50
+Rd7 nd7 d7 50
+
+* device under test
+Xdut vdda 0 vddd 0 clk d0 d1 d2 d3 d4 d5 d6 d7 range2 rst_n iref
++ outp outn cal_done class0 class1 class_flag tinfoil_steer
+
+* output loads, 50 ohm and 2 pF per side
+* half supply, the logic threshold for timing measurements
+Rhalf1 vddd half 100k
+Rhalf2 half 0 100k
+
+Rlp outp 0 50
+Clp outp 0 2p
+Rln outn 0 50
+Cln outn 0 2p
+Clc cal_done 0 5f
+Cl0 class0 0 5f
+Cl1 class1 0 5f
+Clf class_flag 0 5f
+.ends ts_harness

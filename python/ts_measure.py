@@ -1,0 +1,475 @@
+#!/usr/bin/env python3
+"""Figures of the tinfoil-steer benches from ngspice wrdata waveforms."""
+
+import argparse
+import csv
+import io
+import math
+import os
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+CODES = 256
+FULL_CODE = CODES - 1
+UPDATE_NS = 5.0
+TAIL = 0.2
+FUNCTION_CODES = (0, 255, 31, 32, 127, 128, 223, 224)
+FUNCTION_SEQUENCE = FUNCTION_CODES + FUNCTION_CODES[::-1]
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Reading
+
+def read_wave(path, needed_columns=None):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror or error}") from None
+
+    lines = text.splitlines()
+    header = next((n for n, line in enumerate(lines) if line.strip()), None)
+    if header is None:
+        raise MeasureError(f"{path} is empty")
+    names = lines[header].split()
+    if names[0].lower() != "time":
+        raise MeasureError(f"{path}: the first column is {names[0]!r}, not time "
+                           "(write it with wr_singlescale and wr_vecnames set)")
+
+    body = lines[header + 1:]
+    if not any(line.strip() for line in body):
+        raise MeasureError(f"{path} has a header but no data rows")
+    try:
+        data = np.loadtxt(io.StringIO("\n".join(body)), dtype=float, ndmin=2, comments=None)
+    except ValueError:
+        raise MeasureError(_first_bad_row(path, body, len(names), header + 2)) from None
+    if data.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows have {data.shape[1]} fields but the header names {len(names)}")
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path} holds a single time point")
+
+    bad = np.flatnonzero(~np.isfinite(data).all(axis=1))
+    if bad.size:
+        raise MeasureError(f"{path}: data row {bad[0] + 1} is not finite")
+    time = data[:, 0]
+    bad = np.flatnonzero(np.diff(time) <= 0)
+    if bad.size:
+        raise MeasureError(f"{path}: time does not increase after {time[bad[0]]:.6g} s (data row {bad[0] + 1})")
+
+    index = {}
+    for column, name in enumerate(names):
+        index.setdefault(name.lower(), column)
+    wanted = names if needed_columns is None else ["time", *needed_columns]
+    missing = [name for name in wanted if name.lower() not in index]
+    if missing:
+        raise MeasureError(f"{path} has no column {', '.join(missing)} (it has {' '.join(names)})")
+    return {name: data[:, index[name.lower()]].copy() for name in wanted}
+
+
+def _first_bad_row(path, body, width, first_line):
+    for offset, line in enumerate(body):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != width:
+            return f"{path} line {first_line + offset}: {len(fields)} fields, expected {width}"
+        try:
+            [float(field) for field in fields]
+        except ValueError:
+            return f"{path} line {first_line + offset}: not a number in {line.strip()[:60]!r}"
+    return f"{path}: unreadable data"
+
+
+# Crossings and window means
+
+def crossings(t, y, level=0.0, direction="both"):
+    """Times where y crosses level, linearly interpolated between samples."""
+    t = np.asarray(t, dtype=float)
+    offset = np.asarray(y, dtype=float) - level
+    below = offset < 0
+    rising = below[:-1] & ~below[1:]
+    falling = ~below[:-1] & below[1:]
+    if direction == "rise":
+        mask = rising
+    elif direction == "fall":
+        mask = falling
+    elif direction == "both":
+        mask = rising | falling
+    else:
+        raise ValueError(f"direction must be rise, fall or both, not {direction!r}")
+    i = np.flatnonzero(mask)
+    fraction = offset[i] / (offset[i] - offset[i + 1])
+    return t[i] + fraction * (t[i + 1] - t[i])
+
+
+def cross_pair(t, a, b, direction="both"):
+    """Times where a crosses b; rise means a passes above b."""
+    return crossings(t, np.asarray(a, dtype=float) - np.asarray(b, dtype=float), 0.0, direction)
+
+
+def window_means(t, y, starts, ends):
+    """Time-weighted mean of the piecewise-linear y over each [start, end]."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    starts = np.atleast_1d(np.asarray(starts, dtype=float))
+    ends = np.atleast_1d(np.asarray(ends, dtype=float))
+    if np.any(ends <= starts):
+        raise MeasureError("a measurement window has no length")
+    if starts.min() < t[0] or ends.max() > t[-1]:
+        raise MeasureError(f"a measurement window ({starts.min() * 1e9:.4g} to {ends.max() * 1e9:.4g} ns) "
+                           f"runs outside the data ({t[0] * 1e9:.4g} to {t[-1] * 1e9:.4g} ns)")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (y[1:] + y[:-1]) / 2)))
+
+    def integral(x):
+        j = np.clip(np.searchsorted(t, x, side="right") - 1, 0, len(t) - 2)
+        at_x = y[j] + (y[j + 1] - y[j]) * (x - t[j]) / (t[j + 1] - t[j])
+        return area[j] + (x - t[j]) * (y[j] + at_x) / 2
+
+    return (integral(ends) - integral(starts)) / (ends - starts)
+
+
+def worst_abs(values):
+    """Index and magnitude of the value farthest from zero."""
+    magnitudes = np.abs(np.asarray(values, dtype=float))
+    if magnitudes.size == 0:
+        raise MeasureError("no figures to pick the worst from")
+    if not np.isfinite(magnitudes).all():
+        raise MeasureError("a figure is not finite")
+    index = int(np.argmax(magnitudes))
+    return index, float(magnitudes[index])
+
+
+# Linearity
+
+@dataclass
+class Linearity:
+    values: np.ndarray
+    settled: np.ndarray
+    dnl: np.ndarray
+    inl: np.ndarray
+    settled_dnl: np.ndarray
+    lsb: float
+    instants: np.ndarray
+
+    def figures(self):
+        dnl_code, dnl = worst_abs(self.dnl)
+        inl_code, inl = worst_abs(self.inl)
+        return [("dnl_lsb", dnl), ("dnl_code", dnl_code), ("inl_lsb", inl), ("inl_code", inl_code),
+                ("settled_dnl_lsb", worst_abs(self.settled_dnl)[1]), ("lsb_mv", self.lsb * 1e3)]
+
+    def table(self):
+        header = ("code", "value_v", "settled_v", "dnl_lsb", "inl_lsb")
+        rows = zip(range(CODES), self.values, self.settled, self.dnl, self.inl)
+        return header, rows
+
+
+def dnl_inl(values):
+    """End-point LSB, DNL and INL of code values 0 .. n-1 (DNL of code 0 is 0)."""
+    values = np.asarray(values, dtype=float)
+    lsb = (values[-1] - values[0]) / (len(values) - 1)
+    if not math.isfinite(lsb) or lsb == 0:
+        raise MeasureError("the first and last codes give the same output, so there is no LSB")
+    dnl = np.zeros_like(values)
+    dnl[1:] = np.diff(values) / lsb - 1
+    inl = (values - values[0]) / lsb - np.arange(len(values))
+    return lsb, dnl, inl
+
+
+def switching_instants(t, q, qb, start, count, period=UPDATE_NS * 1e-9):
+    """The first count crossings of q and qb at or after start."""
+    found = cross_pair(t, q, qb)
+    found = found[found >= start]
+    if len(found) < count:
+        raise MeasureError(f"found {len(found)} switching instants after {start * 1e9:.4g} ns, need {count} "
+                           "(waveform truncated, or wrong --start-ns or driver columns)")
+    instants = found[:count]
+    gaps = np.diff(instants)
+    bad = np.flatnonzero((gaps < 0.5 * period) | (gaps > 1.5 * period))
+    if bad.size:
+        k = bad[0]
+        raise MeasureError(f"switching instants {k} and {k + 1} ({instants[k] * 1e9:.4f} ns) are "
+                           f"{gaps[k] * 1e9:.4g} ns apart, not about {period * 1e9:.4g} ns "
+                           "(the driver outputs must cross exactly once an update)")
+    return instants
+
+
+def code_values(t, v, instants, tail=None):
+    """Mean of v in each window between successive instants, or over the last tail of it."""
+    instants = np.asarray(instants, dtype=float)
+    starts, ends = instants[:-1], instants[1:]
+    if tail is not None:
+        starts = ends - tail * (ends - starts)
+    return window_means(t, v, starts, ends)
+
+
+def measure_linearity(t, vdiff, q, qb, start, first_code=0, period=UPDATE_NS * 1e-9):
+    if not 0 <= first_code < CODES:
+        raise MeasureError(f"first code {first_code} is outside 0 .. {FULL_CODE}")
+    instants = switching_instants(t, q, qb, start, CODES + 1, period)
+
+    # window k holds code first_code + k, wrapping past 255
+    order = (first_code + np.arange(CODES)) % CODES
+    values = np.empty(CODES)
+    settled = np.empty(CODES)
+    values[order] = code_values(t, vdiff, instants)
+    settled[order] = code_values(t, vdiff, instants, tail=TAIL)
+
+    lsb, dnl, inl = dnl_inl(values)
+    settled_dnl = dnl_inl(settled)[1]
+    return Linearity(values, settled, dnl, inl, settled_dnl, lsb, instants)
+
+
+# Settling
+
+@dataclass
+class Steps:
+    rise: list
+    fall: list
+    lsb: float
+
+    def figures(self):
+        settle_rise = max(self.rise)
+        settle_fall = max(self.fall)
+        return [("settle_rise_ns", settle_rise * 1e9), ("settle_fall_ns", settle_fall * 1e9),
+                ("settle_ns", worst_abs([settle_rise, settle_fall])[1] * 1e9), ("lsb_mv", self.lsb * 1e3)]
+
+
+def settle_time(t, v, edge, end, band, final=None):
+    """Time from edge to the last instant before end at which |v - final| exceeds band."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if final is None:
+        final = window_means(t, v, end - TAIL * (end - edge), end)[0]
+    inside = (t > edge) & (t <= end)
+    times = np.concatenate(([edge], t[inside]))
+    deviation = np.concatenate(([np.interp(edge, t, v)], v[inside])) - final
+    outside = np.flatnonzero(np.abs(deviation) > band)
+    if outside.size == 0:
+        return 0.0
+    i = outside[-1]
+    if i == len(times) - 1:
+        print(f"ts_measure: the step at {edge * 1e9:.4g} ns never settles within its hold", file=sys.stderr)
+        return end - edge
+    limit = math.copysign(band, deviation[i])
+    fraction = (deviation[i] - limit) / (deviation[i] - deviation[i + 1])
+    return times[i] + fraction * (times[i + 1] - times[i]) - edge
+
+
+def find_step_edges(t, clock, vdiff, threshold=None):
+    """Rising clock edges that launch a rising or falling full-scale step of vdiff."""
+    if threshold is None:
+        threshold = 0.5 * (np.min(clock) + np.max(clock))
+    clock_edges = crossings(t, clock, threshold, "rise")
+    middle = 0.5 * (np.min(vdiff) + np.max(vdiff))
+    passes = sorted([(when, 1) for when in crossings(t, vdiff, middle, "rise")]
+                    + [(when, -1) for when in crossings(t, vdiff, middle, "fall")])
+
+    rises, falls, used = [], [], set()
+    for when, sign in passes:
+        k = int(np.searchsorted(clock_edges, when, side="right")) - 1
+        if k < 0:
+            raise MeasureError(f"the output steps at {when * 1e9:.4g} ns, before any rising clock edge")
+        if k in used:
+            continue
+        used.add(k)
+        (rises if sign > 0 else falls).append(float(clock_edges[k]))
+    return rises, falls
+
+
+def measure_steps(t, vdiff, rises, falls, hold=None, lsb=None):
+    if not rises or not falls:
+        raise MeasureError(f"need a rising and a falling step, found {len(rises)} rising and {len(falls)} falling")
+    edges = sorted([(float(edge), 1) for edge in rises] + [(float(edge), -1) for edge in falls])
+
+    spans = []
+    for n, (edge, sign) in enumerate(edges):
+        if hold is not None:
+            end = edge + hold
+        elif n + 1 < len(edges):
+            end = edges[n + 1][0]
+        else:
+            end = t[-1]
+        if edge < t[0] or end > t[-1] or end <= edge:
+            raise MeasureError(f"the hold after the edge at {edge * 1e9:.4g} ns is not inside the data")
+        spans.append((edge, end, sign))
+    finals = [window_means(t, vdiff, end - TAIL * (end - edge), end)[0] for edge, end, _ in spans]
+
+    high = [final for final, span in zip(finals, spans) if span[2] > 0]
+    low = [final for final, span in zip(finals, spans) if span[2] < 0]
+    if min(high) <= max(low):
+        raise MeasureError("the output does not settle higher after the rising edges than after the falling ones "
+                           "(edges or outputs swapped?)")
+    if lsb is None:
+        lsb = (np.mean(high) - np.mean(low)) / FULL_CODE
+    band = 0.5 * lsb
+
+    rise, fall = [], []
+    for (edge, end, sign), final in zip(spans, finals):
+        (rise if sign > 0 else fall).append(settle_time(t, vdiff, edge, end, band, final))
+    return Steps(rise, fall, lsb)
+
+
+# Function
+
+@dataclass
+class Function:
+    codes: np.ndarray
+    settled: np.ndarray
+    error: np.ndarray
+    lsb: float
+
+    def figures(self):
+        index, error = worst_abs(self.error)
+        return [("error_lsb", error), ("error_code", int(self.codes[index])), ("lsb_mv", self.lsb * 1e3)]
+
+    def table(self):
+        header = ("hold", "code", "settled_v", "error_lsb")
+        return header, zip(range(len(self.codes)), self.codes, self.settled, self.error)
+
+
+def measure_function(t, vdiff, start, codes=FUNCTION_SEQUENCE, hold=2 * UPDATE_NS * 1e-9):
+    codes = np.asarray(codes, dtype=int)
+    if codes.size == 0 or codes.min() < 0 or codes.max() > FULL_CODE:
+        raise MeasureError(f"codes must lie in 0 .. {FULL_CODE}")
+    if not (np.any(codes == 0) and np.any(codes == FULL_CODE)):
+        raise MeasureError(f"the sequence must hold codes 0 and {FULL_CODE} for the end-point line")
+    ends = start + hold * (np.arange(len(codes)) + 1)
+    settled = window_means(t, vdiff, ends - TAIL * hold, ends)
+
+    zero = settled[codes == 0].mean()
+    lsb = (settled[codes == FULL_CODE].mean() - zero) / FULL_CODE
+    if lsb == 0:
+        raise MeasureError("codes 0 and 255 give the same output, so there is no LSB")
+    error = (settled - zero) / lsb - codes
+    return Function(codes, settled, error, lsb)
+
+
+# Command line
+
+def _run_path(path):
+    run = os.environ.get("SIGNOFF_DIR")
+    if run and not os.path.isabs(path):
+        return os.path.join(run, path)
+    return path
+
+
+def _differential(wave, args):
+    return wave[args.outp] - wave[args.outn]
+
+
+def _write_csv(path, header, rows):
+    try:
+        with open(_run_path(path), "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(header)
+            for row in rows:
+                writer.writerow([f"{value:.9g}" if isinstance(value, float) else value for value in row])
+    except OSError as error:
+        raise MeasureError(f"cannot write {path}: {error.strerror or error}") from None
+
+
+def _linearity(args):
+    wave = read_wave(_run_path(args.wave), [args.outp, args.outn, args.q, args.qb])
+    result = measure_linearity(wave["time"], _differential(wave, args), wave[args.q], wave[args.qb],
+                               args.start_ns * 1e-9, args.first_code, args.period_ns * 1e-9)
+    if args.csv:
+        _write_csv(args.csv, *result.table())
+    return result.figures()
+
+
+def _step(args):
+    explicit = bool(args.rise_ns or args.fall_ns)
+    columns = [args.outp, args.outn] + ([] if explicit else [args.clk])
+    wave = read_wave(_run_path(args.wave), columns)
+    vdiff = _differential(wave, args)
+    if explicit:
+        rises = [edge * 1e-9 for edge in args.rise_ns or []]
+        falls = [edge * 1e-9 for edge in args.fall_ns or []]
+    else:
+        threshold = None if args.vdd is None else args.vdd / 2
+        rises, falls = find_step_edges(wave["time"], wave[args.clk], vdiff, threshold)
+    hold = None if args.hold_ns is None else args.hold_ns * 1e-9
+    lsb = None if args.lsb_mv is None else args.lsb_mv * 1e-3
+    return measure_steps(wave["time"], vdiff, rises, falls, hold, lsb).figures()
+
+
+def _function(args):
+    try:
+        codes = [int(code) for code in args.codes.split(",")]
+    except ValueError:
+        raise MeasureError(f"--codes must be a comma-separated list of integers, not {args.codes!r}") from None
+    wave = read_wave(_run_path(args.wave), [args.outp, args.outn])
+    result = measure_function(wave["time"], _differential(wave, args), args.start_ns * 1e-9, codes,
+                              args.hold_updates * args.period_ns * 1e-9)
+    if args.csv:
+        _write_csv(args.csv, *result.table())
+    return result.figures()
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="ts_measure", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--wave", default="wave.txt",
+                        help="wrdata file; a relative path is taken in $SIGNOFF_DIR when that is set")
+    common.add_argument("--outp", default="v(outp)", help="positive output column")
+    common.add_argument("--outn", default="v(outn)", help="negative output column")
+
+    linearity = commands.add_parser("linearity", parents=[common], help="DNL and INL from a full-rate ramp")
+    linearity.add_argument("--q", required=True, help="LSB driver output column")
+    linearity.add_argument("--qb", required=True, help="LSB driver complementary output column")
+    linearity.add_argument("--start-ns", type=float, required=True,
+                           help="the first q/qb crossing at or after this time starts the first code")
+    linearity.add_argument("--first-code", type=int, default=0, help="code held in the first window")
+    linearity.add_argument("--period-ns", type=float, default=UPDATE_NS, help="update period")
+    linearity.add_argument("--csv", help="per-code table")
+    linearity.set_defaults(run=_linearity)
+
+    step = commands.add_parser("step", parents=[common], help="settling of full-scale steps")
+    step.add_argument("--clk", default="v(clk)", help="clock column, read when no edges are given")
+    step.add_argument("--vdd", type=float, help="clock threshold is vdd/2 (default: the clock's mid-swing)")
+    step.add_argument("--rise-ns", type=float, action="append", help="clock edge of a rising step (repeat for more)")
+    step.add_argument("--fall-ns", type=float, action="append", help="clock edge of a falling step (repeat for more)")
+    step.add_argument("--hold-ns", type=float, help="hold after each edge (default: to the next edge)")
+    step.add_argument("--lsb-mv", type=float, help="LSB for the band (default: measured swing / 255)")
+    step.set_defaults(run=_step)
+
+    function = commands.add_parser("function", parents=[common], help="settled error of held codes")
+    function.add_argument("--start-ns", type=float, required=True, help="start of the first hold")
+    function.add_argument("--codes", default=",".join(map(str, FUNCTION_SEQUENCE)), help="held codes in order")
+    function.add_argument("--hold-updates", type=int, default=2, help="updates each code is held")
+    function.add_argument("--period-ns", type=float, default=UPDATE_NS, help="update period")
+    function.add_argument("--csv", help="per-hold table")
+    function.set_defaults(run=_function)
+    return parser
+
+
+def _format(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{value:.6g}"
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    try:
+        figures = args.run(args)
+        bad = [name for name, value in figures if not math.isfinite(value)]
+        if bad:
+            raise MeasureError(f"{', '.join(bad)} came out non-finite")
+    except MeasureError as error:
+        print(f"ts_measure {args.command}: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures:
+        print(f"{name} = {_format(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

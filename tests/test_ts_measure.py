@@ -1,0 +1,395 @@
+"""Tests of the post-processing module on synthetic waveforms."""
+
+import csv
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+import ts_measure as tm  # noqa: E402
+
+NS = 1e-9
+PS = 1e-12
+LSB = 0.2 / 255
+VDD = 1.8
+Q = "v(xdut.xcore.xdrv0.q)"
+QB = "v(xdut.xcore.xdrv0.qb)"
+
+
+# Synthetic waveforms
+
+def time_grid(end, shortest, longest, seed=1):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(shortest, longest, int(end / shortest) + 2)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= end]
+
+
+def write_wave(path, t, columns):
+    names = ["time", *columns]
+    data = np.column_stack([t, *columns.values()])
+    np.savetxt(path, data, fmt="%.15e", header=" ".join(names), comments="")
+    return path
+
+
+def output_columns(vdiff):
+    return {"v(outp)": 0.05 + vdiff / 2, "v(outn)": 0.05 - vdiff / 2}
+
+
+def driver_outputs(t, instants, edge=40 * PS):
+    """LSB driver outputs that cross exactly at each instant."""
+    k = np.clip(np.rint((t - instants[0]) / (5 * NS)).astype(int), 0, len(instants) - 1)
+    direction = np.where(k % 2 == 0, 1.0, -1.0)
+    q = VDD / 2 + VDD / 2 * direction * np.clip((t - instants[k]) / edge, -1, 1)
+    return q, VDD - q
+
+
+def half_sine(t, begin, width, area):
+    phase = (t - begin) / width
+    inside = (phase > 0) & (phase < 1)
+    return np.where(inside, area * math.pi / (2 * width) * np.sin(math.pi * phase), 0.0)
+
+
+def ramp_wave(planted=None, shift=0.0, glitch=0.0, tau=40 * PS, first=10 * NS, first_code=0, skew=0.0):
+    """Ideal ramp with planted DNL, optionally with a carry glitch and its calibration pulse."""
+    instants = first + shift + skew + 5 * NS * np.arange(257)
+    # the simulator takes short steps at every switching edge, and so does this grid
+    edges = (instants[:, None] + np.array([0, 2, 5, 10, 20]) * PS).ravel()
+    t = np.union1d(time_grid(first + 258 * 5 * NS, 4 * PS, 25 * PS), edges)
+
+    steps = np.full(256, LSB)
+    for code, dnl in (planted or {}).items():
+        steps[code] *= 1 + dnl
+    steps[0] = 0.0
+    levels = np.cumsum(steps) - 0.1
+    held = levels[(first_code - 1 + np.arange(258)) % 256]
+    held[0] = held[1]
+
+    # held[k] is the level after instant k - 1, and held[0] the level before the ramp
+    k = np.searchsorted(instants, t, side="right")
+    since = np.clip(t - instants[np.clip(k - 1, 0, 256)], 0, None)
+    vdiff = held[np.maximum(k - 1, 0)] + (held[k] - held[np.maximum(k - 1, 0)]) * (1 - np.exp(-since / tau))
+    vdiff = np.where(k == 0, held[0], vdiff)
+
+    # the carry into 128 dumps charge right after switching, the calibration pulse takes it back 2 ns later
+    carry = instants[(128 - first_code) % 256]
+    vdiff = vdiff + half_sine(t, carry, 0.2 * NS, glitch) - half_sine(t, carry + 2 * NS, 0.5 * NS, glitch)
+
+    q, qb = driver_outputs(t, instants)
+    return t, vdiff, q, qb, levels
+
+
+def endpoint(levels):
+    lsb = (levels[-1] - levels[0]) / 255
+    codes = np.arange(256)
+    return np.diff(levels) / lsb - 1, (levels - levels[0]) / lsb - codes
+
+
+def first_order_steps(order, tau_rise, tau_fall, delay=0.4 * NS):
+    """Full-scale steps launched by the clock at 10 ns and 50 ns, with a 5 ns clock."""
+    t = time_grid(90 * NS, 2 * PS, 10 * PS, seed=2)
+    low, high = -0.1, 0.1
+    edges = (10 * NS, 50 * NS)
+    if order == "rise first":
+        levels, taus = (low, high, low), (tau_rise, tau_fall)
+    else:
+        levels, taus = (high, low, high), (tau_fall, tau_rise)
+
+    vdiff = np.full_like(t, levels[0])
+    for n, edge in enumerate(edges):
+        moving = t > edge + delay
+        response = levels[n] + (levels[n + 1] - levels[n]) * (1 - np.exp(-(t - edge - delay) / taus[n]))
+        vdiff = np.where(moving, response, vdiff)
+
+    phase = np.mod(t + 1.25 * NS, 5 * NS) - 1.25 * NS
+    clock = VDD * np.clip(np.minimum(phase, 2.5 * NS - phase) / (25 * PS) + 0.5, 0, 1)
+    return t, vdiff, clock, edges
+
+
+def analytic_settle(tau, delay=0.4 * NS):
+    return delay + tau * math.log(255 / 0.5)
+
+
+def held_codes(codes, planted, start=20 * NS, hold=10 * NS, tau=0.3 * NS):
+    t = time_grid(start + hold * (len(codes) + 1), 10 * PS, 50 * PS, seed=3)
+    targets = np.array([-0.1 + LSB * (code + planted.get(code, 0.0)) for code in codes])
+    vdiff = np.full_like(t, targets[-1])
+    for n, target in enumerate(targets):
+        begin = start + n * hold + 0.5 * NS
+        previous = targets[n - 1] if n else targets[-1]
+        moving = t > begin
+        vdiff = np.where(moving, target + (previous - target) * np.exp(-(t - begin) / tau), vdiff)
+    return t, vdiff
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        found[name] = float(value)
+    return found
+
+
+# Helpers
+
+@pytest.mark.parametrize("values, index", [([0.1, -0.3], 1), ([-0.3, 0.1], 0),
+                                           ([0.3, -0.1], 0), ([-0.1, 0.3], 1)])
+def test_worst_abs_picks_the_largest_magnitude(values, index):
+    assert tm.worst_abs(values) == (index, pytest.approx(0.3))
+
+
+def test_crossings_interpolate_and_keep_direction():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    y = np.array([0.0, 2.0, 2.0, -2.0, -1.0])
+    assert tm.crossings(t, y, 1.0, "rise") == pytest.approx([0.5])
+    assert tm.crossings(t, y, 1.0, "fall") == pytest.approx([2.25])
+    assert tm.crossings(t, y, 1.0) == pytest.approx([0.5, 2.25])
+    assert tm.cross_pair(t, y, -y, "fall") == pytest.approx([2.5])
+    assert tm.cross_pair(t, y, -y, "rise") == pytest.approx([])
+
+
+def test_window_means_follow_uneven_samples():
+    t = np.array([0.0, 1.0, 1.5, 4.0])
+    y = 3 * t
+    assert tm.window_means(t, y, [0.25, 1.2], [0.75, 3.2]) == pytest.approx([1.5, 6.6])
+    with pytest.raises(tm.MeasureError):
+        tm.window_means(t, y, [0.5], [4.5])
+
+
+# Linearity
+
+PLANTED = {128: 0.3, 64: -0.2}
+
+
+def test_ramp_gives_the_planted_dnl_and_inl():
+    t, vdiff, q, qb, levels = ramp_wave(PLANTED)
+    result = tm.measure_linearity(t, vdiff, q, qb, start=8 * NS)
+    dnl, inl = endpoint(levels)
+
+    assert result.dnl[1:] == pytest.approx(dnl, abs=0.01)
+    assert result.inl == pytest.approx(inl, abs=0.01)
+    assert result.dnl[128] == pytest.approx(0.3, abs=0.01)
+    assert result.dnl[64] == pytest.approx(-0.2, abs=0.01)
+    assert result.inl[127] == pytest.approx(-0.25, abs=0.01)
+    assert result.lsb == pytest.approx(LSB * 255.1 / 255, rel=1e-3)
+
+    found = dict(result.figures())
+    assert found["dnl_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert found["dnl_code"] == 128
+    assert found["inl_lsb"] == pytest.approx(0.25, abs=0.01)
+    assert found["inl_code"] == 127
+    assert found["settled_dnl_lsb"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_ramp_cli_prints_figures_and_table(tmp_path, capsys):
+    t, vdiff, q, qb, _ = ramp_wave(PLANTED)
+    write_wave(tmp_path / "wave.txt", t, {**output_columns(vdiff), Q: q, QB: qb})
+    table = tmp_path / "codes.csv"
+    status = tm.main(["linearity", "--wave", str(tmp_path / "wave.txt"), "--q", Q, "--qb", QB,
+                      "--start-ns", "8", "--csv", str(table)])
+    assert status == 0
+    found = figures(capsys.readouterr().out)
+    assert found["dnl_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert found["dnl_code"] == 128
+    assert found["inl_code"] == 127
+
+    with open(table) as handle:
+        rows = list(csv.DictReader(handle))
+    assert len(rows) == 256
+    assert float(rows[64]["dnl_lsb"]) == pytest.approx(-0.2, abs=0.01)
+
+
+def test_ramp_starting_mid_sequence_wraps_codes():
+    t, vdiff, q, qb, levels = ramp_wave(PLANTED, first_code=200)
+    result = tm.measure_linearity(t, vdiff, q, qb, start=8 * NS, first_code=200)
+    # code 0 now follows the full-scale drop from 255, so only the settled values stay clean
+    assert result.settled_dnl[1:] == pytest.approx(endpoint(levels)[0], abs=0.01)
+    assert result.settled_dnl[128] == pytest.approx(0.3, abs=0.01)
+    assert result.dnl[1] < -1
+
+
+def test_carry_glitch_stays_with_its_code_when_switching_moves():
+    nominal = tm.measure_linearity(*ramp_wave(glitch=2 * NS * LSB)[:4], start=8 * NS)
+    t, vdiff, q, qb, _ = ramp_wave(glitch=2 * NS * LSB, shift=-0.15 * NS)
+    fast = tm.measure_linearity(t, vdiff, q, qb, start=8 * NS)
+
+    assert abs(nominal.dnl[128]) < 0.01
+    assert fast.dnl[128] == pytest.approx(nominal.dnl[128], abs=0.01)
+    assert fast.instants[0] == pytest.approx(nominal.instants[0] - 0.15 * NS, abs=1 * PS)
+
+    # windows held at the nominal instants split the glitch from its calibration pulse
+    fixed = tm.dnl_inl(tm.code_values(t, vdiff, nominal.instants))[1]
+    assert abs(fixed[128] - nominal.dnl[128]) > 0.3
+
+
+def test_carry_glitch_follows_an_uneven_switching_instant():
+    nominal = tm.measure_linearity(*ramp_wave(glitch=2 * NS * LSB)[:4], start=8 * NS)
+    skew = np.random.default_rng(4).uniform(-20 * PS, 20 * PS, 257)
+    skew[128] = -0.12 * NS
+    t, vdiff, q, qb, _ = ramp_wave(glitch=2 * NS * LSB, skew=skew)
+    uneven = tm.measure_linearity(t, vdiff, q, qb, start=8 * NS)
+    assert uneven.dnl[128] == pytest.approx(nominal.dnl[128], abs=0.01)
+
+    # a window grid laid from the first measured instant would not follow the early carry
+    grid = uneven.instants[0] + 5 * NS * np.arange(257)
+    fixed = tm.dnl_inl(tm.code_values(t, vdiff, grid))[1]
+    assert abs(fixed[128] - nominal.dnl[128]) > 0.3
+
+
+def test_truncated_ramp_is_refused(tmp_path, capsys):
+    t, vdiff, q, qb, _ = ramp_wave()
+    keep = t < 1200 * NS
+    write_wave(tmp_path / "wave.txt", t[keep], {**output_columns(vdiff[keep]), Q: q[keep], QB: qb[keep]})
+    with pytest.raises(tm.MeasureError, match="switching instants"):
+        tm.measure_linearity(t[keep], vdiff[keep], q[keep], qb[keep], start=8 * NS)
+    status = tm.main(["linearity", "--wave", str(tmp_path / "wave.txt"), "--q", Q, "--qb", QB,
+                      "--start-ns", "8"])
+    captured = capsys.readouterr()
+    assert status != 0
+    assert " = " not in captured.out
+    assert "switching instants" in captured.err
+
+
+# Settling
+
+@pytest.mark.parametrize("order", ["rise first", "fall first"])
+@pytest.mark.parametrize("tau_rise, tau_fall", [(0.25 * NS, 0.4 * NS), (0.4 * NS, 0.25 * NS)])
+def test_settling_matches_first_order_steps(order, tau_rise, tau_fall):
+    t, vdiff, clock, edges = first_order_steps(order, tau_rise, tau_fall)
+    rises, falls = tm.find_step_edges(t, clock, vdiff)
+    if order == "rise first":
+        assert (rises, falls) == (pytest.approx([edges[0]], abs=1 * PS), pytest.approx([edges[1]], abs=1 * PS))
+    else:
+        assert (rises, falls) == (pytest.approx([edges[1]], abs=1 * PS), pytest.approx([edges[0]], abs=1 * PS))
+
+    found = dict(tm.measure_steps(t, vdiff, rises, falls).figures())
+    assert found["settle_rise_ns"] == pytest.approx(analytic_settle(tau_rise) / NS, abs=0.003)
+    assert found["settle_fall_ns"] == pytest.approx(analytic_settle(tau_fall) / NS, abs=0.003)
+    assert found["settle_ns"] == pytest.approx(analytic_settle(max(tau_rise, tau_fall)) / NS, abs=0.003)
+    assert found["lsb_mv"] == pytest.approx(LSB * 1e3, rel=1e-6)
+
+
+def test_settling_cli_with_stated_edges(tmp_path, capsys):
+    t, vdiff, clock, edges = first_order_steps("rise first", 0.25 * NS, 0.4 * NS)
+    wave = write_wave(tmp_path / "wave.txt", t, {**output_columns(vdiff), "v(clk)": clock})
+
+    assert tm.main(["step", "--wave", str(wave), "--rise-ns", "10", "--fall-ns", "50"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["settle_ns"] == pytest.approx(analytic_settle(0.4 * NS) / NS, abs=0.003)
+
+    # edges or outputs swapped must not give a figure
+    assert tm.main(["step", "--wave", str(wave), "--rise-ns", "50", "--fall-ns", "10"]) == 2
+    assert tm.main(["step", "--wave", str(wave), "--outp", "v(outn)", "--outn", "v(outp)",
+                    "--rise-ns", "10", "--fall-ns", "50"]) == 2
+    assert " = " not in capsys.readouterr().out
+
+
+def test_step_already_in_band_at_the_edge_settles_at_zero():
+    t, vdiff, _, _ = first_order_steps("rise first", 0.25 * NS, 0.4 * NS)
+    found = dict(tm.measure_steps(t, vdiff, [13 * NS], [50 * NS]).figures())
+    assert found["settle_rise_ns"] == 0.0
+    assert found["settle_fall_ns"] > 2.5
+
+
+# Function
+
+def test_function_finds_the_planted_error(tmp_path, capsys):
+    planted = {128: 0.3, 31: -0.2}
+    t, vdiff = held_codes(tm.FUNCTION_SEQUENCE, planted)
+    result = tm.measure_function(t, vdiff, 20 * NS)
+    assert dict(result.figures())["error_lsb"] == pytest.approx(0.3, abs=0.005)
+    assert dict(result.figures())["error_code"] == 128
+    expected = [planted.get(code, 0.0) for code in tm.FUNCTION_SEQUENCE]
+    assert result.error == pytest.approx(expected, abs=0.005)
+
+    wave = write_wave(tmp_path / "wave.txt", t, output_columns(vdiff))
+    table = tmp_path / "holds.csv"
+    assert tm.main(["function", "--wave", str(wave), "--start-ns", "20", "--csv", str(table)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["error_lsb"] == pytest.approx(0.3, abs=0.005)
+    with open(table) as handle:
+        rows = list(csv.DictReader(handle))
+    assert [int(row["code"]) for row in rows] == list(tm.FUNCTION_SEQUENCE)
+    assert float(rows[2]["error_lsb"]) == pytest.approx(-0.2, abs=0.005)
+
+
+def test_function_with_own_sequence_and_hold():
+    codes = (0, 100, 255)
+    t, vdiff = held_codes(codes, {100: -0.4}, hold=15 * NS)
+    result = tm.measure_function(t, vdiff, 20 * NS, codes, hold=15 * NS)
+    assert dict(result.figures())["error_lsb"] == pytest.approx(0.4, abs=0.005)
+    assert result.error[1] == pytest.approx(-0.4, abs=0.005)
+
+
+def test_function_run_as_script_in_run_folder(tmp_path):
+    t, vdiff = held_codes(tm.FUNCTION_SEQUENCE, {223: 0.1})
+    write_wave(tmp_path / "wave.txt", t, output_columns(vdiff))
+    done = subprocess.run([sys.executable, str(ROOT / "python" / "ts_measure.py"), "function", "--start-ns", "20"],
+                          capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                          cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["error_lsb"] == pytest.approx(0.1, abs=0.005)
+    assert found["error_code"] == 223
+
+
+# Bad input
+
+GOOD = "time v(outp) v(outn)\n0 0.1 0.0\n1e-9 0.1 0.0\n2e-9 0.1 0.0\n"
+BAD_FILES = {
+    "empty": "",
+    "header only": "time v(outp) v(outn)\n",
+    "garbled row": GOOD + "3e-9 0.1 zz\n",
+    "short row": GOOD + "3e-9 0.1\n",
+    "truncated number": GOOD + "3e-9 0.1 1.0e-\n",
+    "not a number": GOOD.replace("0.1 0.0\n2e-9", "nan 0.0\n2e-9"),
+    "time going back": GOOD + "1.5e-9 0.1 0.0\n",
+    "no header": GOOD.split("\n", 1)[1],
+    "missing column": "time v(outp)\n0 0.1\n1e-9 0.1\n",
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD_FILES))
+def test_bad_wave_is_refused(case, tmp_path, capsys):
+    path = tmp_path / "wave.txt"
+    path.write_text(BAD_FILES[case])
+    with pytest.raises(tm.MeasureError):
+        tm.read_wave(path, ["v(outp)", "v(outn)"])
+    assert tm.main(["function", "--wave", str(path), "--start-ns", "0"]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert str(path) in captured.err
+
+
+def test_missing_file_is_refused(tmp_path, capsys):
+    with pytest.raises(tm.MeasureError, match="cannot read"):
+        tm.read_wave(tmp_path / "absent.txt", ["v(outp)"])
+    for command in (["function", "--start-ns", "0"], ["step"],
+                    ["linearity", "--q", Q, "--qb", QB, "--start-ns", "0"]):
+        assert tm.main([*command, "--wave", str(tmp_path / "absent.txt")]) == 2
+    assert capsys.readouterr().out == ""
+
+
+def test_missing_column_fails_the_script(tmp_path):
+    write_wave(tmp_path / "wave.txt", np.arange(4) * NS, {"v(outp)": np.zeros(4), "v(outn)": np.zeros(4)})
+    done = subprocess.run([sys.executable, str(ROOT / "python" / "ts_measure.py"), "linearity",
+                           "--wave", str(tmp_path / "wave.txt"), "--q", Q, "--qb", QB, "--start-ns", "0"],
+                          capture_output=True, text=True)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert Q in done.stderr
+
+
+def test_read_wave_matches_columns_without_case(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(GOOD.replace("v(outn)", "V(OUTN)") + "\n")
+    wave = tm.read_wave(path, ["v(outn)"])
+    assert sorted(wave) == ["time", "v(outn)"]
+    assert wave["time"] == pytest.approx([0, 1e-9, 2e-9])

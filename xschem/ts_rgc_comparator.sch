@@ -1,0 +1,52 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} 40 -800 0 0 {name=p1 lab=vdda}
+C {devices/iopin.sym} 40 -770 0 0 {name=p2 lab=vssa}
+C {devices/iopin.sym} 40 -740 0 0 {name=p3 lab=isense}
+C {devices/iopin.sym} 40 -710 0 0 {name=p4 lab=iref}
+C {devices/opin.sym} 40 -680 0 1 {name=p5 lab=out}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -600 0 0 {name=MA L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 -570 0 1 {name=l1 sig_type=std_logic lab=cgate}
+C {devices/lab_pin.sym} 280 -600 0 0 {name=l2 sig_type=std_logic lab=isense}
+C {devices/lab_pin.sym} 320 -630 0 1 {name=l3 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 320 -600 0 1 {name=l4 sig_type=std_logic lab=vdda}
+T {booster holds isense one VSG below vdda} 340 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 -600 0 0 {name=RBO W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 560 -630 0 1 {name=l5 sig_type=std_logic lab=cgate}
+C {devices/lab_pin.sym} 560 -570 0 1 {name=l6 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 540 -600 0 0 {name=l7 sig_type=std_logic lab=vssa}
+T {booster load} 600 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -600 0 0 {name=MC L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 840 -570 0 1 {name=l8 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 800 -600 0 0 {name=l9 sig_type=std_logic lab=cgate}
+C {devices/lab_pin.sym} 840 -630 0 1 {name=l10 sig_type=std_logic lab=isense}
+C {devices/lab_pin.sym} 840 -600 0 1 {name=l11 sig_type=std_logic lab=isense}
+T {cascode, wide for low VSG headroom} 860 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 -600 0 0 {name=MPO1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -570 0 1 {name=l12 sig_type=std_logic lab=ybar}
+C {devices/lab_pin.sym} 1060 -600 0 0 {name=l13 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1100 -630 0 1 {name=l14 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1100 -600 0 1 {name=l15 sig_type=std_logic lab=vdda}
+T {first inverter on the compare node} 1120 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 -600 0 0 {name=MNO1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 -630 0 1 {name=l16 sig_type=std_logic lab=ybar}
+C {devices/lab_pin.sym} 1320 -600 0 0 {name=l17 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1360 -570 0 1 {name=l18 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1360 -600 0 1 {name=l19 sig_type=std_logic lab=vssa}
+T {first inverter on the compare node} 1380 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=MPO2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -570 0 1 {name=l20 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1580 -600 0 0 {name=l21 sig_type=std_logic lab=ybar}
+C {devices/lab_pin.sym} 1620 -630 0 1 {name=l22 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1620 -600 0 1 {name=l23 sig_type=std_logic lab=vdda}
+T {output inverter} 1640 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -380 0 0 {name=MNO2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -410 0 1 {name=l24 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 280 -380 0 0 {name=l25 sig_type=std_logic lab=ybar}
+C {devices/lab_pin.sym} 320 -350 0 1 {name=l26 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 320 -380 0 1 {name=l27 sig_type=std_logic lab=vssa}
+T {output inverter} 340 -340 0 0 0.2 0.2 {}
