@@ -2,6 +2,7 @@
 """Linearity bench: full-rate ramp on the whole circuit after calibration."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +12,7 @@ sys.path.insert(0, str(ROOT / "python"))
 import ts_measure  # noqa: E402
 
 UPDATE_NS = 5.0
-FIRST_DATA_NS = 702.5
+FIRST_DATA_NS = 502.5
 EDGE_NS = 0.1
 LSB_Q = "v(xh.xdut.xcore.bq0)"
 LSB_QB = "v(xh.xdut.xcore.bqb0)"
@@ -20,8 +21,9 @@ HD_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 def ramp_codes():
     # Code 1 is held through calibration, so the step into code 0 already gives
-    # the LSB driver a crossing to start the first window.
-    return [1] + list(range(256)) + [0]
+    # the LSB driver a crossing to open the first window, and code 254 after the
+    # ramp closes the last one without a full-scale step at its end.
+    return [1] + list(range(256)) + [254]
 
 
 def data_sources(codes, first_ns):
@@ -59,12 +61,15 @@ Xh nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 outp outn cal_done class0 class1 class_flag v
 
 {data_sources(ramp_codes(), FIRST_DATA_NS)}
 
-.save v(outp) v(outn) {LSB_Q} {LSB_QB} v(cal_done)
+.save v(outp) v(outn) {LSB_Q} {LSB_QB} v(cal_done) v(xh.half)
 .control
 set num_threads=1
-option method=gear {os.environ.get('TS_LINEARITY_OPTIONS', '')}
-tran 20p {stop_ns}n 690n 50p
-meas tran cal_done_ns when v(cal_done)={{vdd/2}} rise=1
+option method=gear klu {os.environ.get("TS_LINEARITY_OPTIONS", "")}
+tran 100p {stop_ns}n {FIRST_DATA_NS - 10}n 500p uic
+meas tran cal_done_v find v(cal_done) at={FIRST_DATA_NS}n
+meas tran half_v find v(xh.half) at={FIRST_DATA_NS}n
+let calibrated = cal_done_v gt half_v
+print calibrated
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(outp) v(outn) {LSB_Q} {LSB_QB}
@@ -89,11 +94,12 @@ def main():
     if result.returncode != 0 or "Error" in text or not wave.exists():
         print(f"linearity: ngspice failed, see {run / 'run.log'}", file=sys.stderr)
         return 1
-    if "cal_done_ns" not in text or "failed" in text.split("cal_done_ns", 1)[1][:80]:
+    done = re.search(r"^calibrated\s*=\s*(\S+)", text, re.MULTILINE)
+    if not done or float(done.group(1)) != 1.0:
         print("linearity: calibration did not finish before the ramp", file=sys.stderr)
         return 1
 
-    # first window: the LSB edge latched at 705 ns, the first rising edge after the data
+    # the first window opens at the LSB edge of the first clock edge after the data
     start_ns = FIRST_DATA_NS + 1.0
     return ts_measure.main(["linearity", "--wave", str(wave), "--q", LSB_Q, "--qb", LSB_QB,
                             "--start-ns", f"{start_ns}", "--csv", str(run / "codes.csv")])

@@ -14,69 +14,79 @@ XMNO2 out ybar vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as
 .ends
 
 .subckt loop_ref_cut vdda vssa iref_a iref_b vref ref_ok loop_in loop_out
-XMP1 loop_out pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 mult=1 m=1
-XMP2 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 mult=1 m=1
+XMP1 loop_out pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
+XMP2 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
 XMN1 loop_out loop_out emit1 vssa sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 mult=1 m=1
 XMN2 pgate loop_in emit2 vssa sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 mult=1 m=1
 XMN2_load loop_out loop_out loop_out vssa sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 mult=1 m=1
 XQ1 vssa vssa emit1 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=2 mult=2
 XQ2 vssa vssa qptat sky130_fd_pr__pnp_05v5_W3p40L3p40 m=4 mult=4
-XR1A emit2 vtap vssa sky130_fd_pr__res_high_po W=1.41 L=443 mult=1 m=1
-XR1B vtap vssa vssa sky130_fd_pr__res_high_po W=1.41 L=362 mult=1 m=1
-XR2 emit2 qptat vssa sky130_fd_pr__res_high_po W=0.35 L=1070 mult=1 m=1
-XMPT otail pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=96 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0 mult=1 m=1
-XMPA omir vtap otail otail sky130_fd_pr__pfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 mult=1 m=1
-XMPB ngate vfb otail otail sky130_fd_pr__pfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 mult=1 m=1
+XR1A vtap emit2 vssa sky130_fd_pr__res_high_po W=1.41 L=443 mult=1 m=1
+XR1B vssa vtap vssa sky130_fd_pr__res_high_po W=1.41 L=362 mult=1 m=1
+XR2 qptat emit2 vssa sky130_fd_pr__res_high_po W=0.35 L=1070 mult=1 m=1
+XMPT otail pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=96 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0 mult=1 m=1
+XMPA omir vtap otail otail sky130_fd_pr__pfet_01v8 L=1 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
+XMPB ngate vfb otail otail sky130_fd_pr__pfet_01v8 L=1 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
 XMNL1 omir omir vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XMNL2 ngate omir vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMNV vref ngate vfb vssa sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=10 m=10
-XRY vfb vssa vssa sky130_fd_pr__res_high_po W=1.41 L=141.5 mult=1 m=1
-XRX vdda vref vssa sky130_fd_pr__res_high_po W=1.41 L=333 mult=1 m=1
+XMNV vref ngate vfb vssa sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=30 m=30
+XRY vssa vfb vssa sky130_fd_pr__res_high_po W=2.85 L=95.3 mult=1 m=1
+XRX vref vdda vssa sky130_fd_pr__res_high_po W=2.85 L=224.4 mult=1 m=1
 XMNA iref_a ngate srca vssa sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=4 m=4
-XRA srca vssa vssa sky130_fd_pr__res_high_po W=1.41 L=557.1 mult=1 m=1
+XRA vssa srca vssa sky130_fd_pr__res_high_po W=1.41 L=557.1 mult=1 m=1
 XMNB iref_b ngate srcb vssa sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=5 m=5
-XRB srcb vssa vssa sky130_fd_pr__res_high_po W=1.41 L=418.2 mult=1 m=1
+XRB vssa srcb vssa sky130_fd_pr__res_high_po W=1.41 L=418.2 mult=1 m=1
 XCN ngate vssa sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
-XMPK oksense pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 mult=1 m=1
-XROK oksense vssa vssa sky130_fd_pr__res_high_po W=0.35 L=200 mult=1 m=1
+XMPK oksense pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 mult=1 m=1
+XROK vssa oksense vssa sky130_fd_pr__res_high_po W=0.35 L=200 mult=1 m=1
 XMPI1 okbar oksense vdda vdda sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 XMNI1 okbar oksense vssa vssa sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-XMPI2 ref_ok okbar vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
+XMPI2 okmid okbar vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
 XMNI2 ref_ok okbar vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMST pgate okbar vssa vssa sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMST pgate okbar vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+XMPI3 ref_ok okamp okmid vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
+XMNI3 ref_ok okamp vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMPK2 okamp pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 mult=1 m=1
+XMNK okamp ngate srck vssa sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=2 m=2
+XRK vssa srck vssa sky130_fd_pr__res_high_po W=0.35 L=255 mult=1 m=1
 .ends
 
 .subckt loop_amp_cut vdda vssa iref_a iref_b vref ref_ok loop_in loop_out
-XMP1 core1 pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 mult=1 m=1
-XMP2 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 mult=1 m=1
+XMP1 core1 pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
+XMP2 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
 XMN1 core1 core1 emit1 vssa sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 mult=1 m=1
 XMN2 pgate core1 emit2 vssa sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 mult=1 m=1
 XQ1 vssa vssa emit1 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=2 mult=2
 XQ2 vssa vssa qptat sky130_fd_pr__pnp_05v5_W3p40L3p40 m=4 mult=4
-XR1A emit2 vtap vssa sky130_fd_pr__res_high_po W=1.41 L=443 mult=1 m=1
-XR1B vtap vssa vssa sky130_fd_pr__res_high_po W=1.41 L=362 mult=1 m=1
-XR2 emit2 qptat vssa sky130_fd_pr__res_high_po W=0.35 L=1070 mult=1 m=1
-XMPT otail pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=96 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0 mult=1 m=1
-XMPA omir vtap otail otail sky130_fd_pr__pfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 mult=1 m=1
-XMPB ngate loop_in otail otail sky130_fd_pr__pfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 mult=1 m=1
-XMPB_load otail loop_out otail otail sky130_fd_pr__pfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 mult=1 m=1
+XR1A vtap emit2 vssa sky130_fd_pr__res_high_po W=1.41 L=443 mult=1 m=1
+XR1B vssa vtap vssa sky130_fd_pr__res_high_po W=1.41 L=362 mult=1 m=1
+XR2 qptat emit2 vssa sky130_fd_pr__res_high_po W=0.35 L=1070 mult=1 m=1
+XMPT otail pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=96 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0 mult=1 m=1
+XMPA omir vtap otail otail sky130_fd_pr__pfet_01v8 L=1 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
+XMPB ngate loop_in otail otail sky130_fd_pr__pfet_01v8 L=1 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
+XMPB_load otail loop_out otail otail sky130_fd_pr__pfet_01v8 L=1 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
 XMNL1 omir omir vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XMNL2 ngate omir vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMNV vref ngate loop_out vssa sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=10 m=10
-XRY loop_out vssa vssa sky130_fd_pr__res_high_po W=1.41 L=141.5 mult=1 m=1
-XRX vdda vref vssa sky130_fd_pr__res_high_po W=1.41 L=333 mult=1 m=1
+XMNV vref ngate loop_out vssa sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=30 m=30
+XRY vssa loop_out vssa sky130_fd_pr__res_high_po W=2.85 L=95.3 mult=1 m=1
+XRX vref vdda vssa sky130_fd_pr__res_high_po W=2.85 L=224.4 mult=1 m=1
 XMNA iref_a ngate srca vssa sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=4 m=4
-XRA srca vssa vssa sky130_fd_pr__res_high_po W=1.41 L=557.1 mult=1 m=1
+XRA vssa srca vssa sky130_fd_pr__res_high_po W=1.41 L=557.1 mult=1 m=1
 XMNB iref_b ngate srcb vssa sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=5 m=5
-XRB srcb vssa vssa sky130_fd_pr__res_high_po W=1.41 L=418.2 mult=1 m=1
+XRB vssa srcb vssa sky130_fd_pr__res_high_po W=1.41 L=418.2 mult=1 m=1
 XCN ngate vssa sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
-XMPK oksense pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 mult=1 m=1
-XROK oksense vssa vssa sky130_fd_pr__res_high_po W=0.35 L=200 mult=1 m=1
+XMPK oksense pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 mult=1 m=1
+XROK vssa oksense vssa sky130_fd_pr__res_high_po W=0.35 L=200 mult=1 m=1
 XMPI1 okbar oksense vdda vdda sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 XMNI1 okbar oksense vssa vssa sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-XMPI2 ref_ok okbar vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
+XMPI2 okmid okbar vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
 XMNI2 ref_ok okbar vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMST pgate okbar vssa vssa sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMST pgate okbar vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+XMPI3 ref_ok okamp okmid vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
+XMNI3 ref_ok okamp vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMPK2 okamp pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 mult=1 m=1
+XMNK okamp ngate srck vssa sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=2 m=2
+XRK vssa srck vssa sky130_fd_pr__res_high_po W=0.35 L=255 mult=1 m=1
 .ends
 
 .subckt loop_supply in vdda vssa
@@ -132,6 +142,9 @@ vinjv injv 0 dc 0 ac 1
 
 .control
 set num_threads=1
+* The default sparse solver returned a false 80 dB peak on the comparator A loop at ss_cold once
+* ts_pnp_ref gained its ref_ok NOR (1 F and 1 GH elements make the matrix ill-conditioned), so use KLU.
+option klu
 save v(isa_a) v(cut_a) v(isb_b) v(cut_b) v(core_r) v(cut_r) v(fb_v) v(cut_v)
 ac dec 40 1 10g
 

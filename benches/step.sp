@@ -22,7 +22,7 @@ Vd7 nd7 0 PWL(0 0 522.45n 0 522.55n {vdd} 542.45n {vdd} 542.55n 0)
 .control
 set num_threads=1
 option method=gear klu
-tran 10p 565n 492n 20p uic
+tran 50p 565n 492n 100p uic
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(outp) v(outn)

@@ -1,9 +1,9 @@
 // Process calibration logic of the DAC.
-// After reset we watch the synchronised process detector outputs c[1:0] while a 6-bit counter
-// runs from 0 to 63, and we clear the counter whenever they move during its upper half. When the
-// counter reaches 63 it stops, cal_done is asserted and the class is frozen until the next reset.
-// In the slow and fast classes pulse_next flags the highest unary cell that turns on at the next
-// edge, so that its calibration current is switched in together with the cell.
+// After reset we watch the synchronised process detector outputs c[1:0] for 64 clock edges, and
+// we restart the count whenever they move during its second half. At the end cal_done is
+// asserted, the clock of every register is gated off and the class is frozen until the next
+// reset. In the slow and fast classes pulse_next flags the highest unary cell that turns on at the
+// next edge, so that its calibration current is switched in together with the cell.
 
 module ts_cal_logic (
     input  logic       clk,
@@ -20,6 +20,28 @@ module ts_cal_logic (
     output logic       fast
 );
 
+    // clock gate
+    // Stopping the clock at cal_done holds the count and the class without an enable on any
+    // register. The kit's latch-based gate is instantiated because synthesis would build it from
+    // a latch and an and2 at a higher MOS count.
+    logic gated_clk;
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK (clk),
+        .GATE(~cal_done),
+        .GCLK(gated_clk)
+    );
+`else
+    logic clock_enable;
+
+    always_latch begin
+        if (!clk) clock_enable = ~cal_done;
+    end
+
+    assign gated_clk = clk & clock_enable;
+`endif
+
     // reset synchroniser
     logic       reset_async_n;
     logic [1:0] reset_pipe;
@@ -27,7 +49,7 @@ module ts_cal_logic (
 
     assign reset_async_n = rst_n & ref_ok;
 
-    always_ff @(posedge clk or negedge reset_async_n) begin
+    always_ff @(posedge gated_clk or negedge reset_async_n) begin
         if (!reset_async_n) reset_pipe <= 2'b00;
         else                reset_pipe <= {reset_pipe[0], 1'b1};
     end
@@ -35,29 +57,46 @@ module ts_cal_logic (
     assign run = reset_pipe[1];
 
     // comparator synchronisers
-    // c_held follows c_sync until cal_done and then keeps the class. These flops have no reset
-    // because cal_done masks them and they hold valid data three cycles after the clock starts.
+    // These flops have no reset. They hold valid data three cycles after the clock starts, and
+    // reset keeps the clock running for at least two cycles before the count can start.
     logic [1:0] c_meta, c_sync, c_held;
     logic       changed;
 
-    always_ff @(posedge clk) begin
+    always_ff @(posedge gated_clk) begin
         c_meta <= c;
         c_sync <= c_meta;
-        if (!cal_done) c_held <= c_sync;
+        c_held <= c_sync;
     end
 
     assign changed = c_sync != c_held;
 
     // settling counter
-    // The counter is cleared synchronously, which needs a running clock during reset. cal_done
-    // is gated with run so that the outputs fall back to typical as soon as reset is asserted.
-    logic [5:0] count;
+    // The low five bits form a de Bruijn shift register (an LFSR with the zero state spliced in),
+    // which steps through all 32 states from 0 and is back at 0 after 32 edges. That costs far
+    // fewer gates than a binary increment. upper is set on the last state (10000), so it plays
+    // the part of count[5], and cal_done is the last state with upper set, 63 edges after a clear.
+    // The even bits are kept inverted, which lets every stage take the clear in one nand2 or nor2.
+    localparam logic [4:0] Inverted = 5'b10101;
 
-    assign cal_done = run & (&count);
+    logic [4:0] low, low_stored;
+    logic       upper, zero, last, feedback, clear;
 
-    always_ff @(posedge clk) begin
-        if (!run || (changed && count[5] && !cal_done)) count <= '0;
-        else if (!cal_done)                             count <= count + 6'd1;
+    assign low      = low_stored ^ Inverted;
+    assign zero     = low[3:0] == 4'b0000;
+    assign last     = low[4] & zero;
+    assign feedback = low[4] ^ (low[2] | zero);
+    assign cal_done = run & upper & last;
+    assign clear    = !run || (changed && upper);
+
+    // The clear is synchronous and relies on the clock that reset keeps running.
+    always_ff @(posedge gated_clk) begin
+        if (clear) begin
+            upper      <= 1'b0;
+            low_stored <= Inverted;
+        end else begin
+            upper      <= upper | last;
+            low_stored <= {low[3:0], feedback} ^ Inverted;
+        end
     end
 
     // class decode

@@ -7,4 +7,4 @@ On the 10 ns ramp the first core went past its final value by about 30 % and the
 The delta-VBE pair became Q1 m=2 and Q2 m=4 with R2 = 1070 um, and the NMOS sink mirror was later replaced by the vref amplifier. The core pair MN1/MN2 is kept at W=32/L=1, because W=64/L=2 delayed ref_ok by 100 ns.
 
 ## Status
-On the 10 ns ramp the reference reaches 90 % within 207 to 298 ns of the supply at ff_cold, tt and ss_cold, but 333 ns at ss_hot. The slow part is the core itself, whose emitter nodes and vtap rise on about 4 uA. The 1 % settling on that ramp takes 415 to 547 ns. On the 10 us ramp ref_ok is already high when the supply reaches 90 %, and the reference is within 1 % at that point except at ss_cold, where it takes 374 ns against a 320 ns budget.
+The start-up was reworked later (see detector-startup-speed.md). On the 10 ns ramp the reference now reaches 90 % within 68 to 87 ns of the supply and 1 % within 136 to 191 ns at the locked corners.
