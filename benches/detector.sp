@@ -40,6 +40,8 @@ viref_b riref_b 0 {vdd/2}
 .meas tran ratio_b param='-sense_b/trip_b'
 .meas tran margin_a_pct param='process_class < 0 ? 100*(1-ratio_a) : 100*(ratio_a-1)'
 .meas tran margin_b_pct param='process_class > 0 ? 100*(ratio_b-1) : 100*(1-ratio_b)'
+.meas tran margin_pct param='min(margin_a_pct, margin_b_pct)'
+.meas tran class_error param='c1 - (1 - c0) - process_class'
 .meas tran det_power_mw param='-1000*vdd*supply_current'
 .meas tran input_a find v(isense_a) at=2.9u
 .meas tran input_b find v(isense_b) at=2.9u

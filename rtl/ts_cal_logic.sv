@@ -75,8 +75,8 @@ module ts_cal_logic (
     // which steps through all 32 states from 0 and is back at 0 after 32 edges. That costs far
     // fewer gates than a binary increment. upper is set on the last state (10000), so it plays
     // the part of count[5], and cal_done is the last state with upper set, 63 edges after a clear.
-    // The even bits are kept inverted, which lets every stage take the clear in one nand2 or nor2.
-    localparam logic [4:0] Inverted = 5'b10101;
+    // The odd bits are kept inverted, which lets every stage take the clear in one nand2 or nor2.
+    localparam logic [4:0] Inverted = 5'b01010;
 
     logic [4:0] low, low_stored;
     logic       upper, zero, last, feedback, clear;

@@ -4,7 +4,7 @@ LOGIC_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__t
 LOGIC_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC_PORTS := clk rst_n ref_ok c t_next t_now pulse_next class_code=class cal_done class_flag slow fast
 
-.PHONY: logic logic-bench logic-reset
+.PHONY: logic logic-bench logic-reset logic-gates
 
 logic: build/logic/ts_cal_logic.spice
 
@@ -29,3 +29,19 @@ logic-reset: tests/logic/tb_ts_cal_logic_reset.sv rtl/ts_cal_logic.sv
 	iverilog -g2012 -o build/logic/tb_ts_cal_logic_reset.vvp $^
 	vvp -n build/logic/tb_ts_cal_logic_reset.vvp | tee build/logic/tb_ts_cal_logic_reset.log
 	@grep -q '^reset_unknowns = [0-9]' build/logic/tb_ts_cal_logic_reset.log
+
+# Both testbenches again on the synthesised cells, with the kit's Verilog models. This covers
+# the clock gate, which the RTL models behaviourally outside synthesis.
+LOGIC_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+build/logic/ts_cal_logic_gates.v: build/logic/ts_cal_logic.spice
+	TMPDIR=/tmp yosys -q -p "read_json build/logic/ts_cal_logic.json; write_verilog -noattr -noexpr $@"
+
+logic-gates: build/logic/ts_cal_logic_gates.v tests/logic/tb_ts_cal_logic.sv tests/logic/tb_ts_cal_logic_reset.sv
+	@for bench in tb_ts_cal_logic tb_ts_cal_logic_reset; do \
+	  iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.01 -o build/logic/$${bench}_gates.vvp \
+	    tests/logic/$$bench.sv $< $(LOGIC_MODELS)/primitives.v $(LOGIC_MODELS)/sky130_fd_sc_hd.v \
+	    || exit 1; \
+	  vvp -n build/logic/$${bench}_gates.vvp | tee build/logic/$${bench}_gates.log; \
+	  grep -q '^\(failures\|reset_unknowns\) = [0-9]' build/logic/$${bench}_gates.log || exit 1; \
+	done

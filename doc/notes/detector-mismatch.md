@@ -7,3 +7,5 @@ A fixed-seed mismatch run of 10 samples at tt (benches/detector.sp with MC_MM_SW
 The drive no longer goes through a current mirror. A tap on R1 gives vtap (about 0.45 of VEB), and an amplifier (MPA/MPB pair, W=16/L=4) holds the source of MNV at vtap, so the current through RY flows unchanged through RX. The drive is then vtap times RX/RY, set by two wide res_high_po resistors (W=1.41) and the amplifier offset. The trip sinks MNA and MNB share the amplifier output and carry vtap across their own resistors RA and RB, so their errors appear once and not five times. The sensors became W=24/L=8.
 
 The same 10 seeds now give ratio_a 1.136 to 1.178 (sigma 1.2 %) and ratio_b 0.857 to 0.891 (sigma 1.3 %), and every sample reads typical with at least 10.9 % margin. The trip currents spread by 0.6 % (sigma), which includes the shared vtap error.
+
+After the start-up rework (wider core mirror, W=64/L=1 amplifier pair, 30 MNV units) the same 10 seeds give ratio_a 1.130 to 1.161 (sigma 0.85 %) and ratio_b 0.858 to 0.884 (sigma 1.0 %), with at least 11.6 % margin.
