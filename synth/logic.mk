@@ -45,3 +45,8 @@ logic-gates: build/logic/ts_cal_logic_gates.v tests/logic/tb_ts_cal_logic.sv tes
 	  vvp -n build/logic/$${bench}_gates.vvp | tee build/logic/$${bench}_gates.log; \
 	  grep -q '^\(failures\|reset_unknowns\) = [0-9]' build/logic/$${bench}_gates.log || exit 1; \
 	done
+
+# Stock ORFS flow into build/flow, printing route_violations, setup_slack_ns and hold_slack_ns
+.PHONY: flow
+flow:
+	@NUM_CORES=$${NUM_CORES:-2} $(PYTHON) synth/flow/run_flow.py
