@@ -78,3 +78,43 @@ to a later step of the design is named as such.
        from tt.
      - ``dnl`` at every corner. The crossing run and the forced-class run at ff_cold belong to a later
        step.
+
+A second reading of the plan found three more cases. Each was run on the block concerned, and the
+figures below come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - P1
+     - high
+     - The sensor's drive moves about +60 mV at -40 C and -52 mV at 85 C against about 90 mV of
+       process, so trips placed for ss at -40 C and ff at 85 C can read a typical die as slow when
+       hot and fast when cold. The locked corners check tt only at 27 C and 1.8 V.
+     - The sensor drive is set from the reference by two resistors of the same kind, the sensor is
+       sized so that its VSG tracks VEB over temperature, and the trips sit at ratios 0.75 and 1.0.
+       A typical die keeps at least 10.2 % from both trips at -40 and 85 C and at 1.7 and 1.9 V.
+     - ``detector_margin_typical_range`` and ``detector_class_typical_range`` (the detector bench at
+       tt, at both temperature ends and both supply ends), and ``detector_margin`` at every corner.
+   * - P2
+     - high
+     - On a 10 us supply ramp with rst_n following the supply, the class can be latched near 1.36 V,
+       where the sensor and comparators lack headroom, and then held until the next reset.
+     - The port table requires rst_n to stay low until vdda and vddd are both above 1.7 V, and every
+       whole-circuit bench applies that sequence. ref_ok also waits for the reference amplifier, so
+       the count starts on a settled reference.
+     - The whole-circuit benches (rst_n released 30 ns after the supplies reach their final value).
+       A function run on the 10 us ramp belongs to a later step.
+   * - P3
+     - medium
+     - The loop bench broke only the comparators' loops, so a poorly damped ts_pnp_ref loop would pass
+       loop_margin and could reach 90 % of its current early while still ringing.
+     - The loop bench also breaks the reference amplifier's loop and the self-biased core's loop with
+       their real loads, and prints the worst margin of all. The core loop has no unity-gain crossing,
+       so its gain margin is printed beside it.
+     - ``loop_margin`` at every corner.
