@@ -2,7 +2,7 @@
 
 .subckt ts_harness nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 outp outn cal_done class0 class1 class_flag
 + vdda vddd
-+ vdd=1.8 range_ma=2 tramp=10n trst=40n trange=1
++ vdd=1.8 range_ma=2 tramp=10n trst=40n trange=1 tclk=0
 
 * supplies
 * Both supplies ramp from zero through a package-like source impedance.
@@ -15,11 +15,13 @@ Csd vddd 0 200p
 
 * reset
 * rst_n stays low until both supplies are above 1.7 V.
-Vrst nrst 0 PWL(0 0 {trst} 0 {trst+0.2n} {vdd})
+* After its release at trst, rst_n follows the logic supply, as a power-on
+* reset does, with a 0.2 ns edge.
+Brst nrst 0 V = v(nsd) * min(max((time - {trst})/0.2n, 0), 1)
 Rrst nrst rst_n 1k
 
-* 200 MHz clock, rising edges at 5 ns multiples, 100 ps edges
-Vclk nclk 0 PULSE(0 {vdd} 0 100p 100p 2.4n 5n)
+* 200 MHz clock, rising edges at 5 ns multiples from tclk, 100 ps edges
+Vclk nclk 0 PULSE(0 {vdd} {tclk} 100p 100p 2.4n 5n)
 Rclk nclk clk 50
 
 * range select, dropped to the 1 mA range at trange

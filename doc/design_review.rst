@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of tinfoil-steer was read by reviewers who had no part in it, each looking for one kind of
-fault, and the plan was fixed before the first circuit. The table keeps each failing case with its
+The plan of tinfoil-steer was read for one kind of fault at a time, and fixed before the first
+circuit. The table keeps each failing case with its
 severity, the fix that the design carries, and the run that covers it. A covering run that belongs
 to a later step of the design is named as such.
 
@@ -48,9 +48,8 @@ to a later step of the design is named as such.
      - ts_pnp_ref raises ref_ok. ts_cal_logic is held in reset until ref_ok and rst_n, releases it
        through a two-flop synchroniser, counts 64 updates and restarts the count if c[1:0] moves in
        the last 32.
-     - ``logic_bench`` and ``logic_reset`` (Icarus), and the whole-circuit benches, which keep rst_n
-       low until both supplies pass 1.7 V. The function run on a slow supply ramp belongs to a later
-       step.
+     - ``logic_bench`` and ``logic_reset`` (Icarus), the whole-circuit benches, which keep rst_n
+       low until both supplies pass 1.7 V, and ``slow_ramp_class`` (a 10 us supply ramp).
    * - R5
      - medium
      - A DNL window that starts at a nominal latency splits a carry transient from its calibration
@@ -63,14 +62,15 @@ to a later step of the design is named as such.
      - About 1700 MOS and a ramp simulated twice put CI near two hours.
      - At most 1200 MOS, drivers at most 20 MOS, t_now taken from the unary drivers, and one
        linearity bench for the transistor ramp and the model.
-     - The MOS count and the CPU time of one linearity run at tt and at ss_hot, with the reltol
-       comparison, are given in the README.
+     - The README gives the MOS count, the CPU time of one linearity run at tt and at ss_hot, and
+       the DNL with reltol ten times tighter at each corner.
    * - R7
      - medium
      - hd cells at 1.6 V are slower cold than hot, so drivers sized at ss_hot miss at ss_cold.
      - Clock to switch, skew and setup are budgeted at the worse of ss_cold and ss_hot.
-     - ``settle`` and ``dnl`` at both slow corners. The flow's slack at both slow Liberty corners
-       belongs to a later step.
+     - ``settle`` and ``dnl`` at both slow corners, and ``logic_setup_slack`` and
+       ``logic_hold_slack``, which time the routed logic at ss_100C_1v60, ss_n40C_1v60 and
+       ff_n40C_1v95.
    * - R8
      - medium
      - A class two off adds a 0.3 LSB step in the wrong direction on top of a 0.3 LSB raw error.
@@ -108,8 +108,9 @@ figures below come from the schematic.
      - The port table requires rst_n to stay low until vdda and vddd are both above 1.7 V, and every
        whole-circuit bench applies that sequence. ref_ok also waits for the reference amplifier, so
        the count starts on a settled reference.
-     - The whole-circuit benches (rst_n released 30 ns after the supplies reach their final value).
-       A function run on the 10 us ramp belongs to a later step.
+     - ``slow_ramp_class`` at every corner: the slowramp bench ramps both supplies over 10 us and
+       releases rst_n as they cross 1.7 V. The other whole-circuit benches release rst_n 30 ns after
+       the supplies reach their final value.
    * - P3
      - medium
      - The loop bench broke only the comparators' loops, so a poorly damped ts_pnp_ref loop would pass

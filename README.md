@@ -19,7 +19,61 @@ the process detector and the current cells).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: the leaf netlists from xschem and the synthesised
+logic as hd cells, simulated in ngspice 45 with the sky130A models. No layout is drawn yet, so the
+settle row, which the specification states with the unary array extracted, is a schematic figure
+too. Run A is `signoff run signoff/tinfoil_steer.toml` of 2026-12-22 (verdict SIGNOFF OPEN, open
+items only the model's rows); run B is `signoff sim signoff/tinfoil_steer.toml slowramp function`
+of the same day, after the slow-ramp bench was added. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V,
+-40 C), ss_hot (1.7 V, 85 C), ff_cold (1.9 V, -40 C); mismatch is 10 fixed-seed samples at tt.
+
+| row | limit | worst | where | status | run |
+| --- | --- | --- | --- | --- | --- |
+| dnl, both ranges, nominal devices | at most 0.5 LSB | 0.389 LSB | ss_hot, 2 mA | met | A, schematic |
+| dnl_mismatch | at most 0.5 LSB | 0.263 LSB | tt, 2 mA, sample 1 | met | A, schematic |
+| inl_mismatch | at most 1.0 LSB | 0.395 LSB | tt, 1 mA, sample 4 | met | A, schematic |
+| settle, full-scale step, 2 mA | at most 4.0 ns | 3.65 ns | ss_hot | met | A, schematic |
+| range_ratio | 1.96 to 2.04 | 1.985 to 1.989 | ss_cold to ff_cold | met | A, schematic |
+| power, 10 MHz tone, 2 mA | at most 10 mW | 5.88 mW | tt | met | A, schematic |
+| function_typical, both ranges | at most 0.25 LSB | 0.040 LSB | tt, 1 mA | met | A, schematic |
+| function, every corner | at most 0.5 LSB | 0.093 LSB | ff_cold, 1 mA | met | A, schematic |
+| process_class | within 0.5 | 0 at every corner | both ranges | met | A, schematic |
+| loop_margin | at least 45 deg | 46.5 deg | ff_cold | met | A, schematic |
+| reference_startup | at most 300 ns | 90.0 ns | ss_hot | met | A, schematic |
+| sfdr | at least 48 dB | not measured | | open: the model is not built | A |
+| sfdr_stretch (stretch) | at least 55 dB | not measured | | open: the model is not built | A |
+| model_dnl_agreement | at most 0.15 LSB | not measured | | open: the model is not built | A |
+| logic_bench | 0 failures | 0 | Icarus | met | A, RTL |
+| logic_reset | 0 unknowns | 0 | Icarus | met | A, RTL |
+| logic_route | 0 violations | 0 | stock OpenROAD flow | met | A, flow |
+| logic_setup_slack | at least 0 ns | +0.053 ns | flow's slow and fast corners | met | A, flow |
+| logic_hold_slack | at least 0 ns | +0.139 ns | flow's slow and fast corners | met | A, flow |
+| detector_margin (project row) | at least 8 % | 13.4 % | tt | met | A, schematic |
+| detector_margin_typical_range (project row) | at least 8 % | 10.2 % | tt, 85 C, 1.9 V | met | A, schematic |
+| detector_class_typical_range (project row) | within 0.5 | 0 | tt, -40 and 85 C, 1.7 and 1.9 V | met | A, schematic |
+| slow_ramp_class (project row) | within 0.5 | 0 at every corner | 10 us ramp, class taken at 1.70 to 1.76 V | met | B, schematic |
+
+The whole circuit has 1177 MOS devices: 566 in the synthesised calibration logic and 6 in its clock
+buffer, 554 in the converter core (19 latch drivers of 20, the decoder's 48, the unary array's 70,
+the binary cells' 30 and the clock buffers' 26), 36 in the detector and 15 in ts_bias. One linearity
+run (a full-rate ramp of 257 updates on the whole circuit) takes 9.9 CPU minutes at tt and 6.2 CPU
+minutes at ss_hot on one core, more than the 6 CPU minutes aimed at, with the device count already
+cut to 1177. Run A took 39 minutes on 8 cores.
+
+With reltol ten times tighter (1e-4, set through TS_LINEARITY_OPTIONS in one linearity run for
+each corner in the 2 mA range) the DNL moves by little:
+
+| corner | DNL, run A | DNL, reltol 1e-4 | change |
+| --- | --- | --- | --- |
+| tt | 0.2269 LSB | 0.2258 LSB | 0.001 LSB |
+| ss_cold | 0.3331 LSB | 0.3344 LSB | 0.001 LSB |
+| ss_hot | 0.3892 LSB | 0.3990 LSB | 0.010 LSB |
+| ff_cold | 0.0779 LSB | 0.0730 LSB | 0.005 LSB |
+
+The linearity bench also prints the DNL of the values settled at the end of each update, which no
+row judges. It is not resolved at the default tolerance: at ss_hot it reads 0.51 LSB in run A and
+0.44 LSB with reltol 1e-4, and at tt 0.34 and 0.22 LSB. The rows judge the mean over each update,
+which is the charge that each sample delivers.
 
 ## Ports of tinfoil_steer
 
@@ -36,8 +90,8 @@ RESULTS_TABLE
 | cal_done, class[1:0], class_flag | output | calibration status (class 00 slow, 01 typical, 11 fast; class_flag marks the invalid detector pattern 10, which is taken as typical) |
 
 Before cal_done the class reads typical and no calibration current flows. Calibration takes 64
-updates after rst_n and the detector's ref_ok are both high, which is under 400 ns after the supply
-at every locked corner.
+updates after rst_n and the detector's ref_ok are both high. In the function and slowramp benches
+cal_done rises 320 to 385 ns after rst_n at every corner (runs A and B).
 
 ## How it works
 
