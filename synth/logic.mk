@@ -31,7 +31,8 @@ logic-reset: tests/logic/tb_ts_cal_logic_reset.sv rtl/ts_cal_logic.sv
 	@grep -q '^reset_unknowns = [0-9]' build/logic/tb_ts_cal_logic_reset.log
 
 # Both testbenches again on the synthesised cells, with the kit's Verilog models. This covers
-# the clock gate, which the RTL models behaviourally outside synthesis.
+# the clock gate, which the RTL models behaviourally outside synthesis. No sign-off row reads
+# these logs, so the target itself fails on any failure or unknown.
 LOGIC_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 build/logic/ts_cal_logic_gates.v: build/logic/ts_cal_logic.spice
@@ -43,7 +44,7 @@ logic-gates: build/logic/ts_cal_logic_gates.v tests/logic/tb_ts_cal_logic.sv tes
 	    tests/logic/$$bench.sv $< $(LOGIC_MODELS)/primitives.v $(LOGIC_MODELS)/sky130_fd_sc_hd.v \
 	    || exit 1; \
 	  vvp -n build/logic/$${bench}_gates.vvp | tee build/logic/$${bench}_gates.log; \
-	  grep -q '^\(failures\|reset_unknowns\) = [0-9]' build/logic/$${bench}_gates.log || exit 1; \
+	  grep -q '^\(failures\|reset_unknowns\) = 0$$' build/logic/$${bench}_gates.log || exit 1; \
 	done
 
 # Stock ORFS flow into build/flow, printing route_violations, setup_slack_ns and hold_slack_ns
