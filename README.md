@@ -56,14 +56,17 @@ of the same day, after the slow-ramp bench was added. Corners: tt (1.8 V, 27 C),
 The whole circuit has 1177 MOS devices: 566 in the synthesised calibration logic and 6 in its clock
 buffer, 554 in the converter core (19 latch drivers of 20, the decoder's 48, the unary array's 70,
 the binary cells' 30 and the clock buffers' 26), 36 in the detector and 15 in ts_bias. One linearity
-run (a full-rate ramp of 257 updates on the whole circuit) takes 9.9 CPU minutes at tt and 6.2 CPU
-minutes at ss_hot on one core, more than the 6 CPU minutes aimed at, with the device count already
-cut to 1177. Run A took 39 minutes on 8 cores.
+run (a full-rate ramp of 257 updates on the whole circuit, 2 mA range, schematic) takes 9.9 CPU
+minutes at tt and 6.2 CPU minutes at ss_hot on one core. The ss_hot figure is `time` around
+`signoff sim signoff/tinfoil_steer.toml linearity --corner ss_hot --at range_ma=2 --samples 0 -j 1`,
+and the tt figure comes from a one-core run of the same bench in an earlier session. That is more than the 6 CPU minutes aimed at, with the device count already cut to 1177. Run A took
+39 minutes on 8 cores.
 
-With reltol ten times tighter (1e-4, set through TS_LINEARITY_OPTIONS in one linearity run for
-each corner in the 2 mA range) the DNL moves by little:
+Run C repeats that linearity command with reltol ten times tighter (TS_LINEARITY_OPTIONS set to
+reltol=1e-4) in the 2 mA range, on the schematic, at ss_cold, ss_hot and ff_cold. The tt pair comes
+from the same comparison in an earlier session. The DNL moves by little:
 
-| corner | DNL, run A | DNL, reltol 1e-4 | change |
+| corner | DNL, run A | DNL, run C | change |
 | --- | --- | --- | --- |
 | tt | 0.2269 LSB | 0.2258 LSB | 0.001 LSB |
 | ss_cold | 0.3331 LSB | 0.3344 LSB | 0.001 LSB |
@@ -72,7 +75,7 @@ each corner in the 2 mA range) the DNL moves by little:
 
 The linearity bench also prints the DNL of the values settled at the end of each update, which no
 row judges. It is not resolved at the default tolerance: at ss_hot it reads 0.51 LSB in run A and
-0.44 LSB with reltol 1e-4, and at tt 0.34 and 0.22 LSB. The rows judge the mean over each update,
+0.44 LSB in run C, and at tt 0.34 and 0.22 LSB. The rows judge the mean over each update,
 which is the charge that each sample delivers.
 
 ## Ports of tinfoil_steer
