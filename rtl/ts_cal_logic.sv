@@ -2,22 +2,25 @@
 // After reset we watch the synchronised process detector outputs c[1:0] for 64 clock edges, and
 // we restart the count whenever they move during its second half. At the end cal_done is
 // asserted, the clock of every register is gated off and the class is frozen until the next
-// reset. In the slow and fast classes pulse_next flags the highest unary cell that turns on at the
-// next edge, so that its calibration current is switched in together with the cell.
+// reset. The class and the range then select the size and sign of the calibration step, and
+// pulse_next flags the highest unary cell that turns on at the next edge, so that its
+// calibration current is switched in together with the cell.
 
 module ts_cal_logic (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       ref_ok,
     input  logic [1:0] c,
+    input  logic       range2,
     input  logic [6:0] t_next,
-    input  logic [6:0] t_now,
+    input  logic [6:0] t_now_n,
     output logic [6:0] pulse_next,
     output logic [1:0] class_code,
     output logic       cal_done,
     output logic       class_flag,
-    output logic       slow,
-    output logic       fast
+    output logic [2:0] step,
+    output logic       dirp,
+    output logic       dirn
 );
 
     // clock gate
@@ -100,21 +103,47 @@ module ts_cal_logic (
     end
 
     // class decode
+    logic slow, fast;
+
     assign slow       = cal_done & ~c_held[1] & ~c_held[0];
     assign fast       = cal_done &  c_held[1] &  c_held[0];
     assign class_flag = cal_done &  c_held[1] & ~c_held[0];
     assign class_code = {fast, ~slow};
 
+    // calibration step
+    // Each entry is {sign, size}: sign 1 steers the step into outn, which removes charge from
+    // the update in which a unary cell turns on, and the size counts step units of the cells'
+    // binary-weighted calibration sources. The flagged pattern is taken as typical.
+    localparam logic [3:0] StepSlowLow     = 4'b1010;
+    localparam logic [3:0] StepSlowHigh    = 4'b1010;
+    localparam logic [3:0] StepTypicalLow  = 4'b1010;
+    localparam logic [3:0] StepTypicalHigh = 4'b1010;
+    localparam logic [3:0] StepFastLow     = 4'b1010;
+    localparam logic [3:0] StepFastHigh    = 4'b1010;
+
+    logic [3:0] entry;
+
+    always_comb begin
+        if (slow)      entry = range2 ? StepSlowHigh    : StepSlowLow;
+        else if (fast) entry = range2 ? StepFastHigh    : StepFastLow;
+        else           entry = range2 ? StepTypicalHigh : StepTypicalLow;
+        if (!cal_done) entry = 4'b0000;
+    end
+
+    assign step = entry[2:0];
+    assign dirp = ~entry[3] & (entry[2:0] != 3'b000);
+    assign dirn =  entry[3] & (entry[2:0] != 3'b000);
+
     // calibration pulse
     logic       active;
     logic [7:0] t_above;
 
-    assign active  = slow | fast;
+    assign active  = dirp | dirn;
     assign t_above = {1'b0, t_next};
 
     always_comb begin
         for (int i = 0; i < 7; i++) begin
-            pulse_next[i] = active & t_next[i] & ~t_above[i + 1] & ~t_now[i];
+            pulse_next[i] = active & t_next[i] & ~t_above[i + 1] & t_now_n[i];
         end
     end
 

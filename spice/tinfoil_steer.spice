@@ -16,14 +16,14 @@ Xcompb vdda vssa isenseb irefb c1 ts_rgc_comparator
 
 * calibration logic
 Xcklog clk vssd vssd vddd vddd cklog sky130_fd_sc_hd__clkbuf_2
-Xlogic vddd vssd cklog rst_n ref_ok c0 c1
-+ tnext0 tnext1 tnext2 tnext3 tnext4 tnext5 tnext6 tnow0 tnow1 tnow2 tnow3 tnow4 tnow5 tnow6
-+ pulse0 pulse1 pulse2 pulse3 pulse4 pulse5 pulse6 class0 class1 cal_done class_flag slow fast
-+ ts_cal_logic
+Xlogic vddd vssd cklog rst_n ref_ok c0 c1 range2
++ tnext0 tnext1 tnext2 tnext3 tnext4 tnext5 tnext6 tnown0 tnown1 tnown2 tnown3 tnown4 tnown5 tnown6
++ pulse0 pulse1 pulse2 pulse3 pulse4 pulse5 pulse6 class0 class1 cal_done class_flag
++ step0 step1 step2 dirp dirn ts_cal_logic
 
 * converter core
 Xcore vdda vssa vddd vssd clk d0 d1 d2 d3 d4 d5 d6 d7
-+ pulse0 pulse1 pulse2 pulse3 pulse4 pulse5 pulse6 slow fast vbp vcp outp outn
-+ tnext0 tnext1 tnext2 tnext3 tnext4 tnext5 tnext6 tnow0 tnow1 tnow2 tnow3 tnow4 tnow5 tnow6
++ pulse0 pulse1 pulse2 pulse3 pulse4 pulse5 pulse6 step0 step1 step2 dirp dirn vbp vcp outp outn
++ tnext0 tnext1 tnext2 tnext3 tnext4 tnext5 tnext6 tnown0 tnown1 tnown2 tnown3 tnown4 tnown5 tnown6
 + ts_core
 .ends tinfoil_steer

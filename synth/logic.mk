@@ -2,7 +2,7 @@
 
 LOGIC_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-LOGIC_PORTS := clk rst_n ref_ok c t_next t_now pulse_next class_code=class cal_done class_flag slow fast
+LOGIC_PORTS := clk rst_n ref_ok c range2 t_next t_now_n pulse_next class_code=class cal_done class_flag step dirp dirn
 
 .PHONY: logic logic-bench logic-reset logic-gates
 
