@@ -48,14 +48,14 @@ C {lab_pin.sym} 1260 -270 0 1 {name=l4_0 sig_type=std_logic lab=nb0}
 C {lab_pin.sym} 1220 -300 0 0 {name=l4_1 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1260 -330 0 1 {name=l4_2 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1260 -300 0 1 {name=l4_3 sig_type=std_logic lab=vdda}
-T {calibration step unit, about 0.013 LSB} 1180 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=Mcal1 L=8 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {calibration step unit, 0.02 to 0.05 LSB over the corners} 1180 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=Mcal1 L=8 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -270 0 1 {name=l5_0 sig_type=std_logic lab=nb1}
 C {lab_pin.sym} 1480 -300 0 0 {name=l5_1 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1520 -330 0 1 {name=l5_2 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1520 -300 0 1 {name=l5_3 sig_type=std_logic lab=vdda}
-T {two step units} 1440 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=Mcal2 L=8 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {two step units, copies of Mcal0 so the weights hold} 1440 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=Mcal2 L=8 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -70 0 1 {name=l6_0 sig_type=std_logic lab=nb2}
 C {lab_pin.sym} 180 -100 0 0 {name=l6_1 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 220 -130 0 1 {name=l6_2 sig_type=std_logic lab=vdda}
