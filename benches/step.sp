@@ -8,7 +8,8 @@
 Xh nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 outp outn cal_done class0 class1 class_flag vdda vddd ts_harness
 + vdd={vdd} range_ma=2
 
-* code 255 from the clock edge at 525 ns, code 0 again from 545 ns
+* code 255 from the clock edge at 525 ns, code 0 again from 545 ns; the updates from 535 and
+* 555 ns carry no data change and give the settled values
 Vd0 nd0 0 PWL(0 0 522.45n 0 522.55n {vdd} 542.45n {vdd} 542.55n 0)
 Vd1 nd1 0 PWL(0 0 522.45n 0 522.55n {vdd} 542.45n {vdd} 542.55n 0)
 Vd2 nd2 0 PWL(0 0 522.45n 0 522.55n {vdd} 542.45n {vdd} 542.55n 0)

@@ -230,13 +230,15 @@ def measure_linearity(t, vdiff, q, qb, start, first_code=0, period=UPDATE_NS * 1
 class Steps:
     rise: list
     fall: list
+    feedthrough: list
     lsb: float
 
     def figures(self):
         settle_rise = max(self.rise)
         settle_fall = max(self.fall)
         return [("settle_rise_ns", settle_rise * 1e9), ("settle_fall_ns", settle_fall * 1e9),
-                ("settle_ns", worst_abs([settle_rise, settle_fall])[1] * 1e9), ("lsb_mv", self.lsb * 1e3)]
+                ("settle_ns", worst_abs([settle_rise, settle_fall])[1] * 1e9),
+                ("feedthrough_lsb", worst_abs(self.feedthrough)[1]), ("lsb_mv", self.lsb * 1e3)]
 
 
 def settle_time(t, v, edge, end, band, final=None):
@@ -260,6 +262,15 @@ def settle_time(t, v, edge, end, band, final=None):
     return times[i] + fraction * (times[i + 1] - times[i]) - edge
 
 
+def largest_excursion(t, v, start, end, level):
+    """Largest |v - level| over [start, end], the window's ends interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    inside = (t > start) & (t < end)
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(end, t, v)]))
+    return float(np.max(np.abs(values - level)))
+
+
 def find_step_edges(t, clock, vdiff, threshold=None):
     """Rising clock edges that launch a rising or falling full-scale step of vdiff."""
     if threshold is None:
@@ -281,10 +292,19 @@ def find_step_edges(t, clock, vdiff, threshold=None):
     return rises, falls
 
 
-def measure_steps(t, vdiff, rises, falls, hold=None, lsb=None):
+def measure_steps(t, vdiff, rises, falls, hold=None, lsb=None, final=None):
+    """Settling of each step within its hold, against the settled value of its final window.
+
+    final gives the settled value's window as offsets from each edge. It must lie in a quiet part
+    of the code's hold, after the calibration pulse of the step's own update has ended. Without it
+    the last fifth of the hold is taken. The largest excursion from the settled value inside that
+    window is the clock feedthrough, since no data moves there.
+    """
     if not rises or not falls:
         raise MeasureError(f"need a rising and a falling step, found {len(rises)} rising and {len(falls)} falling")
     edges = sorted([(float(edge), 1) for edge in rises] + [(float(edge), -1) for edge in falls])
+    if final is not None and not 0 <= final[0] < final[1]:
+        raise MeasureError("the settled-value window must start at or after the edge and have a length")
 
     spans = []
     for n, (edge, sign) in enumerate(edges):
@@ -296,8 +316,15 @@ def measure_steps(t, vdiff, rises, falls, hold=None, lsb=None):
             end = t[-1]
         if edge < t[0] or end > t[-1] or end <= edge:
             raise MeasureError(f"the hold after the edge at {edge * 1e9:.4g} ns is not inside the data")
-        spans.append((edge, end, sign))
-    finals = [window_means(t, vdiff, end - TAIL * (end - edge), end)[0] for edge, end, _ in spans]
+        if final is None:
+            window = (end - TAIL * (end - edge), end)
+        else:
+            window = (edge + final[0], edge + final[1])
+            if n + 1 < len(edges) and window[1] > edges[n + 1][0]:
+                raise MeasureError(f"the settled-value window of the edge at {edge * 1e9:.4g} ns "
+                                   "runs past the next step")
+        spans.append((edge, end, sign, window))
+    finals = [window_means(t, vdiff, *window)[0] for *_, window in spans]
 
     high = [final for final, span in zip(finals, spans) if span[2] > 0]
     low = [final for final, span in zip(finals, spans) if span[2] < 0]
@@ -308,10 +335,11 @@ def measure_steps(t, vdiff, rises, falls, hold=None, lsb=None):
         lsb = (np.mean(high) - np.mean(low)) / FULL_CODE
     band = 0.5 * lsb
 
-    rise, fall = [], []
-    for (edge, end, sign), final in zip(spans, finals):
-        (rise if sign > 0 else fall).append(settle_time(t, vdiff, edge, end, band, final))
-    return Steps(rise, fall, lsb)
+    rise, fall, feedthrough = [], [], []
+    for (edge, end, sign, window), level in zip(spans, finals):
+        (rise if sign > 0 else fall).append(settle_time(t, vdiff, edge, end, band, level))
+        feedthrough.append(largest_excursion(t, vdiff, *window, level) / lsb)
+    return Steps(rise, fall, feedthrough, lsb)
 
 
 # Function
@@ -395,7 +423,8 @@ def _step(args):
         rises, falls = find_step_edges(wave["time"], wave[args.clk], vdiff, threshold)
     hold = None if args.hold_ns is None else args.hold_ns * 1e-9
     lsb = None if args.lsb_mv is None else args.lsb_mv * 1e-3
-    return measure_steps(wave["time"], vdiff, rises, falls, hold, lsb).figures()
+    final = None if args.final_ns is None else tuple(offset * 1e-9 for offset in args.final_ns)
+    return measure_steps(wave["time"], vdiff, rises, falls, hold, lsb, final).figures()
 
 
 def _function(args):
@@ -438,6 +467,8 @@ def _parser():
     step.add_argument("--fall-ns", type=float, action="append", help="clock edge of a falling step (repeat for more)")
     step.add_argument("--hold-ns", type=float, help="hold after each edge (default: to the next edge)")
     step.add_argument("--lsb-mv", type=float, help="LSB for the band (default: measured swing / 255)")
+    step.add_argument("--final-ns", type=float, nargs=2, metavar=("START", "END"),
+                      help="window of the settled value, after each edge (default: the last fifth of the hold)")
     step.set_defaults(run=_step)
 
     function = commands.add_parser("function", parents=[common], help="settled error of held codes")

@@ -297,6 +297,63 @@ def test_step_already_in_band_at_the_edge_settles_at_zero():
     assert found["settle_rise_ns"] == 0.0
     assert found["settle_fall_ns"] > 2.5
 
+def pulse_and_tail_steps(pulse=0.25, tail=0.35, tau=1.5 * NS, feedthrough=(0.0, 0.0)):
+    """The worked case of a step that settles late behind its calibration pulse.
+
+    The rising step at 10 ns carries a step of pulse LSB below its final value until the next
+    edge at 15 ns, and a tail of tail LSB at 4 ns after the edge that decays with tau. The falling
+    step at 50 ns settles at once. Each feedthrough entry plants a 0.3 ns glitch of that many LSB
+    at 12.5 ns into the hold of its step, where no data moves.
+    """
+    t = time_grid(90 * NS, 2 * PS, 10 * PS, seed=4)
+    low, high = -0.1, -0.1 + 255 * LSB
+    rise, fall = 10 * NS, 50 * NS
+    since = t - rise
+    during = (t > rise) & (t < fall)
+    vdiff = np.where(during, high - tail * LSB * np.exp(-(since - 4 * NS) / tau), low)
+    vdiff = np.where(during & (since < 5 * NS), vdiff - pulse * LSB, vdiff)
+    for edge, size in zip((rise, fall), feedthrough):
+        vdiff = vdiff + size * LSB * (half_sine(t, edge + 12.5 * NS, 0.3 * NS, 1.0) * 0.3 * NS * 2 / math.pi)
+    return t, vdiff, [rise], [fall]
+
+
+def test_settled_value_after_the_pulse_finds_the_late_step():
+    t, vdiff, rises, falls = pulse_and_tail_steps()
+    found = dict(tm.measure_steps(t, vdiff, rises, falls, hold=5 * NS, final=(10 * NS, 15 * NS)).figures())
+    # 0.25 + 0.35 exp(-x / 1.5 ns) = 0.5 at x = 0.505 ns after the 4 ns point
+    assert found["settle_rise_ns"] == pytest.approx(4.0 + 1.5 * math.log(0.35 / 0.25), abs=0.02)
+    assert found["settle_ns"] == pytest.approx(4.505, abs=0.02)
+    assert found["settle_fall_ns"] < 0.01
+
+    # the settled value read while the pulse still flows hides the late step
+    early = dict(tm.measure_steps(t, vdiff, rises, falls, hold=5 * NS).figures())
+    assert early["settle_rise_ns"] == pytest.approx(2.86, abs=0.05)
+
+
+@pytest.mark.parametrize("sizes", [(0.3, 0.12), (0.12, 0.3)])
+def test_feedthrough_is_the_largest_glitch_of_a_quiet_window(sizes):
+    t, vdiff, rises, falls = pulse_and_tail_steps(pulse=0.0, tail=0.0, feedthrough=sizes)
+    found = dict(tm.measure_steps(t, vdiff, rises, falls, hold=5 * NS, final=(10 * NS, 15 * NS)).figures())
+    assert found["feedthrough_lsb"] == pytest.approx(max(sizes), rel=0.05)
+    quiet = dict(tm.measure_steps(t, vdiff, rises, falls, hold=5 * NS, final=(5 * NS, 10 * NS)).figures())
+    assert quiet["feedthrough_lsb"] < 0.01
+
+
+def test_settled_value_window_is_checked(tmp_path, capsys):
+    t, vdiff, rises, falls = pulse_and_tail_steps()
+    with pytest.raises(tm.MeasureError):
+        tm.measure_steps(t, vdiff, rises, falls, final=(15 * NS, 10 * NS))
+    with pytest.raises(tm.MeasureError):
+        tm.measure_steps(t, vdiff, rises, falls, final=(30 * NS, 45 * NS))
+    wave = write_wave(tmp_path / "wave.txt", t, output_columns(vdiff))
+    assert tm.main(["step", "--wave", str(wave), "--rise-ns", "10", "--fall-ns", "50", "--hold-ns", "5",
+                    "--final-ns", "10", "15"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["settle_ns"] == pytest.approx(4.505, abs=0.02)
+    with pytest.raises(SystemExit):
+        tm.main(["step", "--wave", str(wave), "--rise-ns", "10", "--fall-ns", "50", "--final-ns", "10"])
+
+
 
 # Function
 
