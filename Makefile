@@ -49,3 +49,11 @@ test: netlists
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# calibration-effect: linearity ramps at every corner and both ranges with the calibration on, held
+# off and with the class forced one and two off, each in its own patched copy under build/calibration.
+# Outside CI, about 24 ramps; the table goes to build/calibration/table.md.
+JOBS ?= 2
+.PHONY: calibration-effect
+calibration-effect:
+	$(PYTHON) python/calibration_effect.py --jobs $(JOBS)
