@@ -115,10 +115,10 @@ def run_variant(variant, work, jobs):
     if patch:
         subprocess.run(["patch", "-p1", "--forward", "-s", "-i", str(ROOT / patch)], cwd=copy, check=True)
     subprocess.run(["make", "-s", "netlists"], cwd=copy, check=True, stdout=subprocess.DEVNULL)
-    for range_ma in RANGES:
-        subprocess.run(["signoff", "sim", CONFIG, "linearity", "--corner", ",".join(corners),
-                        "--at", f"range_ma={range_ma}", "--samples", "0", "-j", str(jobs)],
-                       cwd=copy, check=True)
+    # one call for both ranges, because each signoff sim empties its output folder first
+    ranges = ",".join(str(range_ma) for range_ma in RANGES)
+    subprocess.run(["signoff", "sim", CONFIG, "linearity", "--corner", ",".join(corners),
+                    "--at", f"range_ma={ranges}", "--samples", "0", "-j", str(jobs)], cwd=copy, check=True)
 
 
 def codes_file(work, variant, corner, range_ma):
