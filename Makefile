@@ -54,6 +54,13 @@ signoff: netlists
 # off and with the class forced one and two off, each in its own patched copy under build/calibration.
 # Outside CI, about 24 ramps; the table goes to build/calibration/table.md.
 JOBS ?= 2
-.PHONY: calibration-effect
+CROSSINGS := ss_cold_high,ff_hot_low,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot,tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high
+
+# crossings: the short benches of every block once at each crossing of the ranges, outside CI;
+# the table goes to build/signoff/crossings/spec/table.md
+.PHONY: calibration-effect crossings
+crossings: netlists
+	signoff sim benches/crossings.toml detector startup loop fullscale step function --corner $(CROSSINGS) -j $(JOBS)
+
 calibration-effect:
 	$(PYTHON) python/calibration_effect.py --jobs $(JOBS)
