@@ -64,3 +64,29 @@ crossings: netlists
 
 calibration-effect:
 	$(PYTHON) python/calibration_effect.py --jobs $(JOBS)
+
+# layout: the drawn unary array and the schematic that LVS holds it to. Magic drops
+# to its prompt on a Tcl error, so stdin is closed and the old GDS is removed first.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-plot
+
+layout: build/layout/ts_unary_array.gds build/lvs/ts_unary_array.spice
+
+build/layout/ts_unary_array.gds: layout/ts_unary_array.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/ts_unary_array.log 2>&1
+	@test -s $@ || { tail -20 build/layout/ts_unary_array.log; exit 1; }
+
+# The estimated wire loads (C lines) stay out of the LVS schematic.
+build/lvs/ts_unary_array.spice: build/xschem/ts_cell_unary.spice spice/ts_unary_array.spice
+	@mkdir -p $(@D)
+	{ echo '* ts_unary_array and ts_cell_unary for LVS, without the estimated wire loads'; \
+	  cat build/xschem/ts_cell_unary.spice; grep -vi '^c' spice/ts_unary_array.spice; } > $@
+
+layout-plot: doc/ts_unary_array.png
+
+doc/ts_unary_array.png: build/layout/ts_unary_array.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
