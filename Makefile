@@ -8,12 +8,31 @@ CONFIG := signoff/tinfoil_steer.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/ts_*.sch)))
 LEAF_NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all setup netlists test signoff clean
+.PHONY: all setup netlists extracted test signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists
 
-netlists: $(LEAF_NETLISTS) logic
+netlists: $(LEAF_NETLISTS) logic extracted build/hd/sky130_fd_sc_hd.spice
+
+# A deck of the drawn array's own configuration takes every cell it does not list from its
+# includes, the hd cells among them, so the kit's hd netlist is linked into build/.
+build/hd/sky130_fd_sc_hd.spice:
+	@mkdir -p $(@D)
+	ln -sf $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
+
+# extracted: Magic's capacitance-only extraction of the drawn array, as signoff makes it, with
+# parallel devices merged and the shorted dummies dropped (python/merge_parallel.py). Every bench
+# simulates this netlist in place of the array's schematic.
+extracted: build/extracted/ts_unary_array.merged.spice
+
+# signoff extract refuses a configuration whose extracted file does not exist yet, so it reads a
+# copy of the array's configuration without that key.
+build/extracted/ts_unary_array.merged.spice: build/layout/ts_unary_array.gds build/lvs/ts_unary_array.spice python/merge_parallel.py
+	@mkdir -p $(@D)
+	sed '/^extracted = /d' signoff/ts_unary_array.toml > build/extracted/ts_unary_array_magic.toml
+	signoff extract build/extracted/ts_unary_array_magic.toml ts_unary_array
+	$(PYTHON) python/merge_parallel.py build/extracted/ts_unary_array.spice $@
 
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
@@ -80,11 +99,10 @@ build/layout/ts_unary_array.gds: layout/ts_unary_array.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/ts_unary_array.log 2>&1
 	@test -s $@ || { tail -20 build/layout/ts_unary_array.log; exit 1; }
 
-# The estimated wire loads (C lines) stay out of the LVS schematic.
+# The array's schematic in one file with its cell, for LVS and for --schematic runs
 build/lvs/ts_unary_array.spice: build/xschem/ts_cell_unary.spice spice/ts_unary_array.spice
 	@mkdir -p $(@D)
-	{ echo '* ts_unary_array and ts_cell_unary for LVS, without the estimated wire loads'; \
-	  cat build/xschem/ts_cell_unary.spice; grep -vi '^c' spice/ts_unary_array.spice; } > $@
+	{ echo '* ts_unary_array and ts_cell_unary'; cat build/xschem/ts_cell_unary.spice spice/ts_unary_array.spice; } > $@
 
 layout-plot: doc/ts_unary_array.png
 

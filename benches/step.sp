@@ -1,4 +1,13 @@
 * step: full-scale steps in the 2 mA range, rising and falling, after calibration
+* The leaf netlists are included for the drawn array's own configuration, which lists only the array.
+.include $ROOT/build/hd/sky130_fd_sc_hd.spice
+.include $ROOT/build/xschem/ts_bias.spice
+.include $ROOT/build/xschem/ts_cell_binary.spice
+.include $ROOT/build/xschem/ts_latch_driver.spice
+.include $ROOT/build/xschem/ts_decoder.spice
+.include $ROOT/build/xschem/ts_pnp_ref.spice
+.include $ROOT/build/xschem/ts_pmos_sensor.spice
+.include $ROOT/build/xschem/ts_rgc_comparator.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/spice/ts_unary_array.spice
 .include $ROOT/spice/ts_core.spice
