@@ -40,7 +40,7 @@ build/logic/ts_cal_logic_gates.v: build/logic/ts_cal_logic.spice
 
 logic-gates: build/logic/ts_cal_logic_gates.v tests/logic/tb_ts_cal_logic.sv tests/logic/tb_ts_cal_logic_reset.sv
 	@for bench in tb_ts_cal_logic tb_ts_cal_logic_reset; do \
-	  iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.01 -o build/logic/$${bench}_gates.vvp \
+	  iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.01 -DGATE_LEVEL -o build/logic/$${bench}_gates.vvp \
 	    tests/logic/$$bench.sv $< $(LOGIC_MODELS)/primitives.v $(LOGIC_MODELS)/sky130_fd_sc_hd.v \
 	    || exit 1; \
 	  vvp -n build/logic/$${bench}_gates.vvp | tee build/logic/$${bench}_gates.log; \

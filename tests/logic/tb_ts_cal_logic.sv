@@ -1,20 +1,34 @@
 // Self-checking testbench of ts_cal_logic
 `timescale 1ns / 1ps
 
+`ifndef CAL_LOGIC_SOURCE
+`define CAL_LOGIC_SOURCE "rtl/ts_cal_logic.sv"
+`endif
+
 module tb_ts_cal_logic;
 
     // cal_done rises on this rising edge after rst_n and ref_ok are both high
     localparam int DoneEdge = 65;
 
+    // A restart comes at most 63 edges after the count last started, and there are two at most.
+    localparam int LatestDoneEdge = DoneEdge + 2 * 63;
+    localparam int MaxEdges = 300;
+
+    // The majority window of the last pass is c at these edges before the one raising cal_done.
+    localparam int WindowFirst = 33;
+    localparam int WindowLast = 2;
+
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       ref_ok = 1'b0;
     logic [1:0] c = 2'b01;
+    logic       range2 = 1'b0;
     logic [6:0] t_next = '0;
-    logic [6:0] t_now = '0;
+    logic [6:0] t_now_n = '1;
     logic [6:0] pulse_next;
     logic [1:0] class_code;
-    logic       cal_done, class_flag, slow, fast;
+    logic       cal_done, class_flag, dirp, dirn;
+    logic [2:0] step;
 
     int failures = 0;
     int edges = 0;
@@ -27,11 +41,98 @@ module tb_ts_cal_logic;
     task automatic check(input string what, input logic [31:0] got, input logic [31:0] want);
         if (got !== want) begin
             failures++;
-            $display("FAIL %s at %0t ns: got %b, expected %b", what, $time, got, want);
+            $display("FAIL %s at %0t ns: got %0b, expected %0b", what, $time, got, want);
         end
     endtask
 
-    // inputs change mid-cycle, on the falling edge
+    task automatic check_number(input string what, input int got, input int want);
+        if (got != want) begin
+            failures++;
+            $display("FAIL %s: got %0d, expected %0d", what, got, want);
+        end
+    endtask
+
+    // step table
+    // The six entries are read from the RTL source, so that the bench follows the table when its
+    // values change. Any Step localparam line that does not parse counts as a failure.
+    localparam int Slow = 0;
+    localparam int Typical = 1;
+    localparam int Fast = 2;
+
+    string      step_names[6] = '{"StepSlowLow", "StepSlowHigh", "StepTypicalLow",
+                                  "StepTypicalHigh", "StepFastLow", "StepFastHigh"};
+    logic [3:0] step_table[6];
+    bit         step_found[6];
+
+    function automatic bit contains(input string text, input string part);
+        for (int i = 0; i + part.len() <= text.len(); i++) begin
+            if (text.substr(i, i + part.len() - 1) == part) return 1'b1;
+        end
+        return 1'b0;
+    endfunction
+
+    task automatic read_step_table();
+        int         file, width, count;
+        logic [3:0] value;
+        string      line, name, literal;
+
+        file = $fopen(`CAL_LOGIC_SOURCE, "r");
+        if (file == 0) begin
+            failures++;
+            $display("FAIL cannot open %s", `CAL_LOGIC_SOURCE);
+            return;
+        end
+
+        while ($fgets(line, file) != 0) begin
+            if (!contains(line, "localparam") || !contains(line, " Step")) continue;
+            count = $sscanf(line, " localparam logic [3:0] %s = %s", name, literal);
+            if (count == 2 && $sscanf(literal, "%d'b%b", width, value) != 2
+                           && $sscanf(literal, "%d'h%h", width, value) != 2
+                           && $sscanf(literal, "%d'd%d", width, value) != 2) count = 0;
+            if (count != 2 || width != 4) begin
+                failures++;
+                $display("FAIL unparsed step table line: %s", line);
+                continue;
+            end
+            for (int i = 0; i < 6; i++) begin
+                if (name == step_names[i]) begin
+                    step_table[i] = value;
+                    step_found[i] = 1'b1;
+                end
+            end
+        end
+        $fclose(file);
+
+        for (int i = 0; i < 6; i++) begin
+            if (!step_found[i]) begin
+                failures++;
+                $display("FAIL %s not found in %s", step_names[i], `CAL_LOGIC_SOURCE);
+            end
+        end
+
+`ifndef GATE_LEVEL
+        check("StepSlowLow as elaborated", step_table[0], dut.StepSlowLow);
+        check("StepSlowHigh as elaborated", step_table[1], dut.StepSlowHigh);
+        check("StepTypicalLow as elaborated", step_table[2], dut.StepTypicalLow);
+        check("StepTypicalHigh as elaborated", step_table[3], dut.StepTypicalHigh);
+        check("StepFastLow as elaborated", step_table[4], dut.StepFastLow);
+        check("StepFastHigh as elaborated", step_table[5], dut.StepFastHigh);
+`endif
+
+        $display("step table read: %b %b %b %b %b %b", step_table[0], step_table[1], step_table[2],
+                 step_table[3], step_table[4], step_table[5]);
+    endtask
+
+    // held c pattern to class: slow 00, typical 01, fast 11, and 10 read as typical
+    function automatic int class_of(input logic [1:0] held);
+        case (held)
+            2'b00:   return Slow;
+            2'b11:   return Fast;
+            default: return Typical;
+        endcase
+    endfunction
+
+    // reset and release
     task automatic cycles(input int count);
         repeat (count) @(negedge clk);
     endtask
@@ -42,7 +143,7 @@ module tb_ts_cal_logic;
         cycles(4);
     endtask
 
-    // release reset and clear the edge count, so that edges counts from the release
+    // release reset on a falling edge and clear the edge count, so that edges counts from there
     task automatic release_reset();
         rst_n = 1'b1;
         ref_ok = 1'b1;
@@ -51,9 +152,10 @@ module tb_ts_cal_logic;
 
     task automatic check_idle(input string what);
         check({what, " class_code"}, class_code, 2'b01);
-        check({what, " slow"}, slow, 1'b0);
-        check({what, " fast"}, fast, 1'b0);
         check({what, " class_flag"}, class_flag, 1'b0);
+        check({what, " step"}, step, 3'b000);
+        check({what, " dirp"}, dirp, 1'b0);
+        check({what, " dirn"}, dirn, 1'b0);
         check({what, " pulse_next"}, pulse_next, 7'b0);
     endtask
 
@@ -71,13 +173,14 @@ module tb_ts_cal_logic;
         check({what, " cal_done"}, cal_done, 1'b1);
     endtask
 
-    // walks every pair of thermometer codes and compares pulse_next with the expected one-hot
+    // Walks every pair of thermometer codes and compares pulse_next with the expected one-hot.
+    // t_now_n is low for a cell that is on now.
     task automatic check_pulses(input string what, input logic active);
         logic [6:0] expected;
         for (int next_level = 0; next_level <= 7; next_level++) begin
             for (int now_level = 0; now_level <= 7; now_level++) begin
                 t_next = 7'((1 << next_level) - 1);
-                t_now = 7'((1 << now_level) - 1);
+                t_now_n = ~7'((1 << now_level) - 1);
                 #0.5;
                 expected = (active && next_level > now_level) ? 7'(1 << (next_level - 1)) : 7'b0;
                 check($sformatf("%s pulse_next %0d->%0d", what, now_level, next_level),
@@ -85,21 +188,34 @@ module tb_ts_cal_logic;
             end
         end
         t_next = '0;
-        t_now = '0;
+        t_now_n = '1;
     endtask
 
-    task automatic check_class(input string what, input logic [1:0] c_value);
-        logic [1:0] want_class;
-        logic want_flag, want_slow, want_fast;
-        want_class = (c_value == 2'b10) ? 2'b01 : c_value;
-        want_flag = c_value == 2'b10;
-        want_slow = c_value == 2'b00;
-        want_fast = c_value == 2'b11;
-        check({what, " class_code"}, class_code, want_class);
-        check({what, " class_flag"}, class_flag, want_flag);
-        check({what, " slow"}, slow, want_slow);
-        check({what, " fast"}, fast, want_fast);
-        check_pulses(what, want_slow | want_fast);
+    // class outputs, then the step entry and the pulses in both ranges
+    task automatic check_class(input string what, input logic [1:0] held);
+        int         class_index;
+        logic [3:0] entry;
+        logic       range_before, active;
+
+        class_index = class_of(held);
+        check({what, " class_code"}, class_code, class_index == Slow ? 2'b00 :
+                                                 class_index == Fast ? 2'b11 : 2'b01);
+        check({what, " class_flag"}, class_flag, held == 2'b10);
+
+        range_before = range2;
+        for (int range_index = 0; range_index < 2; range_index++) begin
+            string where;
+            where = $sformatf("%s range2=%0d", what, range_index);
+            range2 = range_index[0];
+            #0.5;
+            entry = step_table[2 * class_index + range_index];
+            active = entry[2:0] != 3'b000;
+            check({where, " step"}, step, entry[2:0]);
+            check({where, " dirp"}, dirp, active & ~entry[3]);
+            check({where, " dirn"}, dirn, active & entry[3]);
+            check_pulses(where, active);
+        end
+        range2 = range_before;
     endtask
 
     // one full calibration with c constant
@@ -136,7 +252,156 @@ module tb_ts_cal_logic;
         check_class(what, latched);
     endtask
 
+    // planned runs
+    // plan[k] is c at rising edge k after the release, and plan[0] is c during reset.
+    logic [1:0] plan[MaxEdges + 1];
+    int         seed;
+
+    function automatic logic [1:0] planned(input int edge_index);
+        return plan[edge_index < 0 ? 0 : edge_index];
+    endfunction
+
+    task automatic plan_steady(input logic [1:0] value);
+        foreach (plan[k]) plan[k] = value;
+    endtask
+
+    // c takes value from the given edge on
+    task automatic plan_from(input int edge_index, input logic [1:0] value);
+        for (int k = edge_index; k <= MaxEdges; k++) plan[k] = value;
+    endtask
+
+    // each bit of c is 1 with the given probability in percent, from the given edge on
+    task automatic plan_random(input int edge_index, input int percent0, input int percent1);
+        for (int k = edge_index; k <= MaxEdges; k++) begin
+            plan[k][0] = ($unsigned($random(seed)) % 100) < percent0;
+            plan[k][1] = ($unsigned($random(seed)) % 100) < percent1;
+        end
+    endtask
+
+    // Reference model of the count. c_sync and c_held at edge k hold c from edges k-2 and k-3,
+    // the count starts after edge 2, and a restart is a move seen in the upper half. After two
+    // restarts each bit is decided by its count over the window: c0 reads 1 from 16 ones, and c1
+    // reads 0 from 16 zeros, so a tie reads typical.
+    task automatic predict(output int done_edge, output logic [1:0] held, output int restarts);
+        int         count, ones, zeros;
+        logic [1:0] sample;
+
+        count = 0;
+        restarts = 0;
+        done_edge = 0;
+        for (int k = 3; k <= MaxEdges && done_edge == 0; k++) begin
+            if (count >= 32 && restarts < 2 && planned(k - 2) != planned(k - 3)) begin
+                count = 0;
+                restarts++;
+            end else begin
+                count++;
+            end
+            if (count == 63) done_edge = k;
+        end
+
+        held = planned(done_edge - WindowLast);
+        if (restarts == 2) begin
+            ones = 0;
+            zeros = 0;
+            for (int k = done_edge - WindowFirst; k <= done_edge - WindowLast; k++) begin
+                sample = planned(k);
+                ones += sample[0];
+                zeros += !sample[1];
+            end
+            held = {zeros < 16, ones >= 16};
+        end
+    endtask
+
+    // Runs the plan from reset. A non-zero done_edge is the hand-worked edge for the plan, which
+    // the model must agree with.
+    task automatic run_plan(input string what, input int done_edge, input int restarts_wanted);
+        int         predicted_edge, restarts;
+        logic [1:0] held;
+
+        predict(predicted_edge, held, restarts);
+        if (done_edge != 0) check_number({what, " model done edge"}, predicted_edge, done_edge);
+        if (restarts_wanted >= 0) check_number({what, " model restarts"}, restarts, restarts_wanted);
+
+        hold_reset();
+        c = plan[0];
+        cycles(3);
+        release_reset();
+        c = plan[1];
+        while (!cal_done && edges < MaxEdges) begin
+            check_idle({what, " counting"});
+            t_next = 7'h7f;
+            #0.5;
+            check({what, " pulse_next while counting"}, pulse_next, 7'b0);
+            t_next = '0;
+            cycles(1);
+            c = planned(edges + 1);
+        end
+
+        if (!cal_done) begin
+            failures++;
+            $display("FAIL %s: no cal_done within %0d edges", what, MaxEdges);
+            return;
+        end
+        if (edges > LatestDoneEdge) begin
+            failures++;
+            $display("FAIL %s: cal_done at edge %0d, after edge %0d", what, edges, LatestDoneEdge);
+        end
+        check_number({what, " cal_done edge"}, edges, predicted_edge);
+        check_class(what, held);
+
+        c = ~c;
+        cycles(5);
+        check_class({what, " after c moved"}, held);
+    endtask
+
+    // Two restarts (moves seen at edges 42 and 92), then a last pass with done at edge 155 and
+    // its window at edges 122 to 153. c0 has ones_wanted ones there and c1 zeros_wanted zeros,
+    // placed at random, and c is random everywhere else in the last pass.
+    localparam int TwoRestartDone = 155;
+
+    task automatic run_window(input int ones_wanted, input int zeros_wanted);
+        int         first, last, placed, done_edge, restarts;
+        logic [1:0] held, predicted;
+        string      what;
+
+        plan_steady(2'b01);
+        plan_from(40, 2'b00);
+        plan_from(90, 2'b01);
+        plan_random(91, 50, 50);
+
+        first = TwoRestartDone - WindowFirst;
+        last = TwoRestartDone - WindowLast;
+        for (int k = first; k <= last; k++) plan[k] = 2'b10;
+        for (placed = 0; placed < ones_wanted;) begin
+            int k = first + $unsigned($random(seed)) % 32;
+            if (!plan[k][0]) begin
+                plan[k][0] = 1'b1;
+                placed++;
+            end
+        end
+        for (placed = 0; placed < zeros_wanted;) begin
+            int k = first + $unsigned($random(seed)) % 32;
+            if (plan[k][1]) begin
+                plan[k][1] = 1'b0;
+                placed++;
+            end
+        end
+
+        // the edges just outside the window disagree with its majority
+        held = {zeros_wanted < 16, ones_wanted >= 16};
+        plan[first - 1] = ~held;
+        plan[last + 1] = ~held;
+
+        // the model must place the window where this plan put it
+        what = $sformatf("window with %0d ones of c0 and %0d zeros of c1", ones_wanted, zeros_wanted);
+        predict(done_edge, predicted, restarts);
+        check({what, " model class"}, predicted, held);
+        run_plan(what, TwoRestartDone, 2);
+    endtask
+
     initial begin
+        read_step_table();
+
         // every class
         run_class(2'b01);
         run_class(2'b00);
@@ -154,6 +419,57 @@ module tb_ts_cal_logic;
 
         // a change that reaches c_sync with cal_done is too late and is ignored
         run_change(64, DoneEdge, 2'b11, 2'b00, 2'b11);
+
+        // c moving in the first half only
+        seed = 1;
+        plan_steady(2'b00);
+        plan_random(1, 50, 50);
+        plan_from(32, 2'b11);
+        range2 = 1'b1;
+        run_plan("c moving in the first half", DoneEdge, 0);
+        range2 = 1'b0;
+
+        // exactly two restarts, then c steady
+        plan_steady(2'b01);
+        plan_from(40, 2'b00);
+        plan_from(90, 2'b11);
+        run_plan("two restarts then fast", TwoRestartDone, 2);
+        plan_from(90, 2'b10);
+        run_plan("two restarts then flagged", TwoRestartDone, 2);
+
+        // the latest second restart
+        plan_steady(2'b00);
+        plan_from(63, 2'b01);
+        plan_from(126, 2'b00);
+        run_plan("latest restarts", LatestDoneEdge, 2);
+
+        // the last pass ignores moves and decides by majority, including ties and full counts
+        seed = 2;
+        run_window(15, 15);
+        run_window(16, 16);
+        run_window(17, 17);
+        run_window(0, 32);
+        run_window(32, 0);
+        run_window(20, 9);
+        run_window(9, 20);
+
+        // c at random through the whole count
+        for (int run = 0; run < 40; run++) begin
+            seed = 1000 + run;
+            plan_random(0, 50, 50);
+            range2 = run[0];
+            run_plan($sformatf("random c, seed %0d", 1000 + run), 0, 2);
+        end
+
+        // a die at either trip, c toggling with a bias
+        for (int run = 0; run < 10; run++) begin
+            seed = 2000 + run;
+            plan_random(0, 40, 0);
+            run_plan($sformatf("slow trip, seed %0d", 2000 + run), 0, -1);
+            plan_random(0, 100, 60);
+            run_plan($sformatf("fast trip, seed %0d", 2000 + run), 0, -1);
+        end
+        range2 = 1'b0;
 
         // dropping ref_ok or rst_n returns the outputs to typical at once
         run_class(2'b00);
@@ -175,6 +491,35 @@ module tb_ts_cal_logic;
         c = 2'b00;
         wait_done("after rst_n drop", DoneEdge);
         check_class("after rst_n drop", 2'b00);
+
+        // A reset pulse shorter than a clock in the last pass clears the restart count. c moves
+        // just before it, so a restart would be seen at the first edge if reset did not hold it.
+        plan_steady(2'b01);
+        plan_from(40, 2'b00);
+        plan_from(90, 2'b01);
+        hold_reset();
+        c = plan[0];
+        cycles(3);
+        release_reset();
+        while (edges < 130) begin
+            cycles(1);
+            c = planned(edges + 1);
+        end
+        c = 2'b11;
+        cycles(2);
+        #1.0 rst_n = 1'b0;
+        #1.0 rst_n = 1'b1;
+        edges = 0;
+        plan_steady(2'b11);
+        plan_from(40, 2'b01);
+        plan_from(90, 2'b11);
+        c = plan[1];
+        while (!cal_done && edges < MaxEdges) begin
+            cycles(1);
+            c = planned(edges + 1);
+        end
+        check_number("short reset pulse, cal_done edge", edges, TwoRestartDone);
+        check_class("short reset pulse", 2'b11);
 
         $display("failures = %0d", failures);
         $finish;
