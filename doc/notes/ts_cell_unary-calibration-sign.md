@@ -16,7 +16,9 @@ ff_cold, +0.16 LSB at tt and +0.08 LSB at the slow corners. The error has the sa
 corner, so the carry code gains charge rather than losing it on a slow turn-on, and the pulse
 into outp in the slow class makes it worse. Every figure is still inside the 0.5 LSB row.
 
-Fix: not made yet. The next step runs the ramp with the pulse held off at each corner to measure
-the raw carry error directly, finds where the extra charge comes from (the unary drivers carry the
-logic's t_now inputs and the array's wire load on top of the switch gates), and then sets the
-direction and size of the step for each class from those figures.
+Fix: the ramp was run with the pulse held off at each corner. The excess came from the drivers'
+clocked output stage (doc/notes/ts_latch_driver-clocked-output.md), and once that was static, from
+the state tap on the latch node (doc/notes/ts_core-state-tap-skew.md). With both removed, the raw
+carry error is within 0.1 LSB at every corner in both ranges, and it falls along the ramp, from
+the carry at code 32 to the one at 224. The step is now selectable in size and sign, and the table
+in ts_cal_logic is set from the measured raw error (README, calibration table).
