@@ -1,10 +1,9 @@
 // Process calibration logic of the DAC.
-// After reset we count 64 clock edges of the synchronised detector outputs c[1:0] and restart
-// the count when they move in its second half, but at most twice. After the second restart c
-// can no longer restart it, and the class is the majority of each c bit over the last 32 edges,
-// so that a die sitting at a trip point still finishes. cal_done then gates the clock off and
-// holds the class, which selects with range2 the calibration step that pulse_next switches in
-// with the highest unary cell turning on at the next edge.
+// After reset we count 64 clock edges of the synchronised detector outputs c[1:0] and restart the
+// count when they move in its second half, but at most twice, so cal_done rises at the latest
+// 191 edges after the release. The class is the last held sample of c. cal_done then gates the
+// clock off and holds the class, which selects with range2 the calibration step that pulse_next
+// switches in with the highest unary cell turning on at the next edge.
 
 module ts_cal_logic (
     input  logic       clk,
@@ -65,6 +64,12 @@ module ts_cal_logic (
     logic [1:0] c_meta, c_sync, c_held;
     logic       changed;
 
+    always_ff @(posedge gated_clk) begin
+        c_meta <= c;
+        c_sync <= c_meta;
+        c_held <= c_sync;
+    end
+
     assign changed = c_sync != c_held;
 
     // settling counter
@@ -76,18 +81,16 @@ module ts_cal_logic (
     localparam logic [4:0] Inverted = 5'b01010;
 
     logic [4:0] low, low_stored;
-    logic       upper, zero, last, feedback, clear, restart, last_pass;
+    logic [1:0] restarts;
+    logic       upper, zero, last, feedback, clear, restart;
 
     assign low      = low_stored ^ Inverted;
     assign zero     = low[3:0] == 4'b0000;
     assign last     = low[4] & zero;
     assign feedback = low[4] ^ (low[2] | zero);
     assign cal_done = run & upper & last;
+    assign restart  = changed & upper & ~restarts[1];
     assign clear    = !run || restart;
-
-    // A reset pulse shorter than a clock leaves upper set at the first edge after it, so run
-    // gates restart to keep that edge out of the restart count.
-    assign restart = run & changed & upper & ~last_pass;
 
     // The clear is synchronous and relies on the clock that reset keeps running.
     always_ff @(posedge gated_clk) begin
@@ -100,64 +103,12 @@ module ts_cal_logic (
         end
     end
 
-    // majority counters
-    // ones counts the restarts, and then the ones of c0 in the window, which is the 32 edges into
-    // states 32 to 63 of the last pass. zeros counts the zeros of c1 there. The window therefore
-    // starts with ones at 2 and zeros at 0, and the sixteenth count is the step out of 0001 and
-    // out of 1111 respectively.
-    logic [3:0] ones, zeros;
-    logic       window, ones_full, zeros_full;
-
-    assign window     = last_pass & (upper ^ last);
-    assign ones_full  = ones == 4'b0001;
-    assign zeros_full = zeros == 4'b1111;
-
-    always_ff @(posedge gated_clk or negedge reset_async_n) begin
-        if (!reset_async_n) begin
-            ones[0]  <= 1'b0;
-            zeros[0] <= 1'b0;
-        end else begin
-            ones[0]  <= ones[0] ^ (restart | (window & c_sync[0]));
-            zeros[0] <= zeros[0] ^ (window & ~c_sync[1]);
-        end
-    end
-
-    // Bits 1 to 3 ripple, each clocked by the fall of the bit below, and last_pass is clocked by
-    // ones[1], so STA times none of them. The decodes do not need it: a carry clears bit 0 first,
-    // so no state passed during a ripple reads 0001 or 1111, and both are entered only by a step
-    // of bit 0. A carry must only be through within two edges (2.7 ns after the clock edge at ss,
-    // -40 C and 1.6 V), and no result depends on last_pass until 31 edges after it is set.
-    for (genvar i = 1; i < 4; i++) begin : ripple
-        always_ff @(negedge ones[i - 1] or negedge reset_async_n) begin
-            if (!reset_async_n) ones[i] <= 1'b0;
-            else                ones[i] <= ~ones[i];
-        end
-
-        always_ff @(negedge zeros[i - 1] or negedge reset_async_n) begin
-            if (!reset_async_n) zeros[i] <= 1'b0;
-            else                zeros[i] <= ~zeros[i];
-        end
-    end
-
-    // ones first reaches 2 at the second restart
-    always_ff @(posedge ones[1] or negedge reset_async_n) begin
-        if (!reset_async_n) last_pass <= 1'b0;
-        else                last_pass <= 1'b1;
-    end
-
-    // class register
-    // In the last pass c_held stops following c_sync. It holds 10 through the lower half, and
-    // c0 is set at the sixteenth one while c1 is cleared at the sixteenth zero, so a 16 to 16 tie
-    // reads typical on either bit.
+    // restart limit
+    // restarts is a thermometer of the restarts so far. Bit 1 clears from bit 0 one edge later,
+    // which is still within the two edges that reset keeps the count cleared.
     always_ff @(posedge gated_clk) begin
-        c_meta <= c;
-        c_sync <= c_meta;
-        if (last_pass) begin
-            c_held[0] <= (upper & c_held[0]) | (ones_full & c_sync[0]);
-            c_held[1] <= (~upper | c_held[1]) & ~(zeros_full & ~c_sync[1]);
-        end else begin
-            c_held <= c_sync;
-        end
+        restarts[0] <= run & (restarts[0] | restart);
+        restarts[1] <= restarts[0] & (restarts[1] | restart);
     end
 
     // class decode

@@ -6,10 +6,6 @@ create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# Bits 1 to 3 of the ripple counters ones and zeros, and last_pass, are clocked by other counter
-# bits and stay unclocked here, because OpenSTA did not finish a timing update with a clock
-# generated at a register output. The RTL explains why their decodes need no timing.
-
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 

@@ -14,9 +14,10 @@ module tb_ts_cal_logic;
     localparam int LatestDoneEdge = DoneEdge + 2 * 63;
     localparam int MaxEdges = 300;
 
-    // The majority window of the last pass is c at these edges before the one raising cal_done.
-    localparam int WindowFirst = 33;
-    localparam int WindowLast = 2;
+    // The class is c at this many edges before the one raising cal_done, and the random runs
+    // check it against every value that c took in the Recent edges before that.
+    localparam int HeldLag = 2;
+    localparam int Recent = 32;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -280,11 +281,9 @@ module tb_ts_cal_logic;
 
     // Reference model of the count. c_sync and c_held at edge k hold c from edges k-2 and k-3,
     // the count starts after edge 2, and a restart is a move seen in the upper half. After two
-    // restarts each bit is decided by its count over the window: c0 reads 1 from 16 ones, and c1
-    // reads 0 from 16 zeros, so a tie reads typical.
+    // restarts moves are ignored, and the class is the sample that c_held takes with cal_done.
     task automatic predict(output int done_edge, output logic [1:0] held, output int restarts);
-        int         count, ones, zeros;
-        logic [1:0] sample;
+        int count;
 
         count = 0;
         restarts = 0;
@@ -299,22 +298,36 @@ module tb_ts_cal_logic;
             if (count == 63) done_edge = k;
         end
 
-        held = planned(done_edge - WindowLast);
-        if (restarts == 2) begin
-            ones = 0;
-            zeros = 0;
-            for (int k = done_edge - WindowFirst; k <= done_edge - WindowLast; k++) begin
-                sample = planned(k);
-                ones += sample[0];
-                zeros += !sample[1];
-            end
-            held = {zeros < 16, ones >= 16};
+        held = planned(done_edge - HeldLag);
+    endtask
+
+    // held c pattern read back from the outputs, 10 being typical with the flag
+    function automatic logic [1:0] held_from_outputs();
+        if (class_code == 2'b01) return class_flag ? 2'b10 : 2'b01;
+        return class_code;
+    endfunction
+
+    // The class must be a value that c took shortly before cal_done, whatever the model says.
+    task automatic check_recent(input string what, input int done_edge);
+        logic [1:0] held;
+        bit         seen;
+
+        held = held_from_outputs();
+        seen = 1'b0;
+        for (int k = done_edge - HeldLag - Recent + 1; k <= done_edge - HeldLag; k++) begin
+            if (planned(k) == held) seen = 1'b1;
+        end
+        if (!seen) begin
+            failures++;
+            $display("FAIL %s: class from c=%b, which c did not take in its last %0d samples",
+                     what, held, Recent);
         end
     endtask
 
     // Runs the plan from reset. A non-zero done_edge is the hand-worked edge for the plan, which
     // the model must agree with.
-    task automatic run_plan(input string what, input int done_edge, input int restarts_wanted);
+    task automatic run_plan(input string what, input int done_edge, input int restarts_wanted,
+                            input bit recent = 1'b0);
         int         predicted_edge, restarts;
         logic [1:0] held;
 
@@ -348,55 +361,35 @@ module tb_ts_cal_logic;
         end
         check_number({what, " cal_done edge"}, edges, predicted_edge);
         check_class(what, held);
+        if (recent) check_recent(what, edges);
 
         c = ~c;
         cycles(5);
         check_class({what, " after c moved"}, held);
     endtask
 
-    // Two restarts (moves seen at edges 42 and 92), then a last pass with done at edge 155 and
-    // its window at edges 122 to 153. c0 has ones_wanted ones there and c1 zeros_wanted zeros,
-    // placed at random, and c is random everywhere else in the last pass.
+    // Two restarts (moves seen at edges 42 and 92), then a last pass with done at edge 155 in
+    // which c moves at random. The class is c at edge 153, which the plan sets against c at the
+    // edges either side of it.
     localparam int TwoRestartDone = 155;
 
-    task automatic run_window(input int ones_wanted, input int zeros_wanted);
-        int         first, last, placed, done_edge, restarts;
-        logic [1:0] held, predicted;
+    task automatic run_last_pass(input logic [1:0] held);
+        int         done_edge, restarts;
+        logic [1:0] predicted;
         string      what;
 
         plan_steady(2'b01);
         plan_from(40, 2'b00);
         plan_from(90, 2'b01);
         plan_random(91, 50, 50);
+        plan[TwoRestartDone - HeldLag - 1] = ~held;
+        plan[TwoRestartDone - HeldLag] = held;
+        plan[TwoRestartDone - HeldLag + 1] = ~held;
 
-        first = TwoRestartDone - WindowFirst;
-        last = TwoRestartDone - WindowLast;
-        for (int k = first; k <= last; k++) plan[k] = 2'b10;
-        for (placed = 0; placed < ones_wanted;) begin
-            int k = first + $unsigned($random(seed)) % 32;
-            if (!plan[k][0]) begin
-                plan[k][0] = 1'b1;
-                placed++;
-            end
-        end
-        for (placed = 0; placed < zeros_wanted;) begin
-            int k = first + $unsigned($random(seed)) % 32;
-            if (plan[k][1]) begin
-                plan[k][1] = 1'b0;
-                placed++;
-            end
-        end
-
-        // the edges just outside the window disagree with its majority
-        held = {zeros_wanted < 16, ones_wanted >= 16};
-        plan[first - 1] = ~held;
-        plan[last + 1] = ~held;
-
-        // the model must place the window where this plan put it
-        what = $sformatf("window with %0d ones of c0 and %0d zeros of c1", ones_wanted, zeros_wanted);
+        what = $sformatf("moves in the last pass, held c=%b", held);
         predict(done_edge, predicted, restarts);
         check({what, " model class"}, predicted, held);
-        run_plan(what, TwoRestartDone, 2);
+        run_plan(what, TwoRestartDone, 2, 1'b1);
     endtask
 
     initial begin
@@ -443,31 +436,28 @@ module tb_ts_cal_logic;
         plan_from(126, 2'b00);
         run_plan("latest restarts", LatestDoneEdge, 2);
 
-        // the last pass ignores moves and decides by majority, including ties and full counts
+        // the last pass ignores moves and holds c from the end
         seed = 2;
-        run_window(15, 15);
-        run_window(16, 16);
-        run_window(17, 17);
-        run_window(0, 32);
-        run_window(32, 0);
-        run_window(20, 9);
-        run_window(9, 20);
+        run_last_pass(2'b00);
+        run_last_pass(2'b01);
+        run_last_pass(2'b11);
+        run_last_pass(2'b10);
 
         // c at random through the whole count
         for (int run = 0; run < 40; run++) begin
             seed = 1000 + run;
             plan_random(0, 50, 50);
             range2 = run[0];
-            run_plan($sformatf("random c, seed %0d", 1000 + run), 0, 2);
+            run_plan($sformatf("random c, seed %0d", 1000 + run), 0, 2, 1'b1);
         end
 
         // a die at either trip, c toggling with a bias
         for (int run = 0; run < 10; run++) begin
             seed = 2000 + run;
             plan_random(0, 40, 0);
-            run_plan($sformatf("slow trip, seed %0d", 2000 + run), 0, -1);
+            run_plan($sformatf("slow trip, seed %0d", 2000 + run), 0, -1, 1'b1);
             plan_random(0, 100, 60);
-            run_plan($sformatf("fast trip, seed %0d", 2000 + run), 0, -1);
+            run_plan($sformatf("fast trip, seed %0d", 2000 + run), 0, -1, 1'b1);
         end
         range2 = 1'b0;
 

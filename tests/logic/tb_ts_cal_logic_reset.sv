@@ -6,7 +6,7 @@ module tb_ts_cal_logic_reset;
     // first cycle after the release from which every output must be known
     localparam int SettleCycles = 4;
 
-    // past the latest cal_done, so that the last pass and its counters are covered
+    // past the latest cal_done, so that the last pass is covered
     localparam int LastCycle = 220;
 
     logic       clk = 1'b0;

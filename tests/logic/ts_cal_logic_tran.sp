@@ -11,7 +11,7 @@ vrst rst_src 0 {vdd}
 vref ref_src 0 pwl(0 0 {trel} 0 {trel+100p} {vdd})
 vrange range_src 0 {vdd}
 * With c0_toggle apart from c0_level, c0 alternates every update from the first falling edge,
-* so the count restarts twice and the majority of the last pass decides on a 16 to 16 tie.
+* so the count restarts twice and the class takes c0 as last held.
 vc0 c0_src 0 pulse({c0_level} {c0_toggle} {tclk/2} 100p 100p {tclk-100p} {2*tclk})
 vc1 c1_src 0 {c1_level}
 * t_now steps 0 -> 2 and t_next 0 -> 4 half a cycle before the edge at tstep
