@@ -12,11 +12,27 @@ sys.path.insert(0, str(ROOT / "python"))
 import ts_measure  # noqa: E402
 
 UPDATE_NS = 5.0
-FIRST_DATA_NS = 502.5
+# The first code comes 57 ns after the latest cal_done of the corners (420.4 ns at ss_hot, 395.4
+# at tt, at most 400.4 over the mismatch samples). Switching in the calibration step sources at
+# cal_done kicks vbp: the output moves by 0.66 LSB and settles with a time constant of about 10 ns,
+# and code 0 needs those 57 ns to come within 0.005 LSB. A later calibration fails the run.
+FIRST_DATA_NS = 477.5
 EDGE_NS = 0.1
 LSB_Q = "v(xh.xdut.xcore.bq0)"
 LSB_QB = "v(xh.xdut.xcore.bqb0)"
 HD_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LEVELS = ("spice/ts_unary_array.spice", "spice/ts_core.spice", "spice/tinfoil_steer.spice")
+
+# The calibration logic runs as its gates in Icarus behind an hd inverter on every port (make
+# logic-cosim), so a ramp keeps only those inverters of it on transistors. The other decks
+# simulate the whole logic on transistors.
+LOGIC = ROOT / "build/logic/ts_cal_logic.spice"
+LOGIC_COSIM = ROOT / "build/logic/ts_cal_logic_cosim.spice"
+LOGIC_VVP = LOGIC_COSIM.with_suffix(".vvp")
+
+# d_cosim reports its faults as warnings, or stops the logic without any message that says Error
+COSIM_FAULTS = re.compile(r"co-simulator|d_cosim failed|Icarus shim|Cannot open|Unable to open|"
+                          r"no entry function|in the past|impossible delay|behind vtime", re.IGNORECASE)
 
 
 def ramp_codes():
@@ -45,11 +61,23 @@ def data_sources(codes, first_ns):
     return "\n".join(sources)
 
 
+def subcircuits(path):
+    """Ports of each subcircuit that a netlist defines."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text(errors="replace"))
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt":
+            found[fields[1]] = fields[2:]
+    return found
+
+
 def deck(range_ma, stop_ns):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    includes = "\n".join(f".include {ROOT / name}" for name in (
-        "benches/harness.spice", "spice/ts_unary_array.spice", "spice/ts_core.spice",
-        "spice/tinfoil_steer.spice", "build/logic/ts_cal_logic.spice"))
+    # A drawn block comes in $SIGNOFF_NETLIST, so its hand-written level is left out.
+    listed = subcircuits(os.environ["SIGNOFF_NETLIST"])
+    levels = [ROOT / name for name in LEVELS if Path(name).stem not in listed]
+    includes = "\n".join(f".include {path}" for path in [ROOT / "benches/harness.spice", *levels, LOGIC_COSIM])
     return f"""* linearity ramp, {range_ma} mA range
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -61,15 +89,30 @@ Xh nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 outp outn cal_done class0 class1 class_flag v
 
 {data_sources(ramp_codes(), FIRST_DATA_NS)}
 
-.save v(outp) v(outn) {LSB_Q} {LSB_QB} v(cal_done) v(xh.half)
+* expected class of the corner, as a node for the measurements
+Vclass nclass 0 {{process_class}}
+Rclass nclass 0 1k
+
+.save v(outp) v(outn) {LSB_Q} {LSB_QB} v(cal_done) v(class0) v(class1) v(nclass) v(xh.half)
 .control
 set num_threads=1
+* ngspice drops trtol from 7 to 1 for the whole circuit once it holds an XSPICE device.
+* We keep 7, so that the analog side runs the time step of the transistor-logic decks.
+set xtrtol=7
 option method=gear klu {os.environ.get("TS_LINEARITY_OPTIONS", "")}
-tran 100p {stop_ns}n {FIRST_DATA_NS - 10}n 500p uic
+tran 100p {stop_ns}n 0 500p uic
+* The cosimulated logic's outputs are unknown until reset, so cal_done is read after its release.
+meas tran cal_done_s when v(cal_done)=v(xh.half) rise=1 td=40n
 meas tran cal_done_v find v(cal_done) at={FIRST_DATA_NS}n
 meas tran half_v find v(xh.half) at={FIRST_DATA_NS}n
+meas tran class0_v find v(class0) at={FIRST_DATA_NS}n
+meas tran class1_v find v(class1) at={FIRST_DATA_NS}n
+meas tran expected find v(nclass) at={FIRST_DATA_NS}n
 let calibrated = cal_done_v gt half_v
+let class_error = (class1_v gt half_v) - (class0_v lt half_v) - expected
+let cal_done_ns = cal_done_s * 1e9
 print calibrated
+print class_error cal_done_ns
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(outp) v(outn) {LSB_Q} {LSB_QB}
@@ -80,6 +123,14 @@ wrdata wave.txt v(outp) v(outn) {LSB_Q} {LSB_QB}
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
+    # the cosimulated logic must be built in this tree from the present logic netlist
+    built = all(path.exists() for path in (LOGIC, LOGIC_COSIM, LOGIC_VVP))
+    pins = subcircuits(LOGIC_COSIM).get("ts_cal_logic") if built else None
+    if (pins is None or pins != subcircuits(LOGIC).get("ts_cal_logic")
+            or f'sim_args=["{LOGIC_VVP}"]' not in LOGIC_COSIM.read_text()):
+        print(f"linearity: {LOGIC_COSIM.name} is missing, out of date or built elsewhere, run make logic",
+              file=sys.stderr)
+        return 1
     range_ma = float(os.environ.get("SIGNOFF_RANGE_MA", "2"))
     codes = ramp_codes()
     stop_ns = FIRST_DATA_NS + len(codes) * UPDATE_NS
@@ -91,13 +142,17 @@ def main():
     with open(run / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
     text = (run / "run.log").read_text(errors="replace")
-    if result.returncode != 0 or "Error" in text or not wave.exists():
+    printed = dict(re.findall(r"^(calibrated|class_error|cal_done_ns)\s*=\s*(\S+)", text, re.MULTILINE))
+    calibrated = float(printed.get("calibrated", "nan"))
+    if calibrated == 0:
+        print("linearity: calibration did not finish before the first code", file=sys.stderr)
+        return 1
+    if (result.returncode != 0 or "Error" in text or COSIM_FAULTS.search(text) or not wave.exists()
+            or calibrated != 1 or len(printed) != 3):
         print(f"linearity: ngspice failed, see {run / 'run.log'}", file=sys.stderr)
         return 1
-    done = re.search(r"^calibrated\s*=\s*(\S+)", text, re.MULTILINE)
-    if not done or float(done.group(1)) != 1.0:
-        print("linearity: calibration did not finish before the ramp", file=sys.stderr)
-        return 1
+    print(f"cal_done_ns = {printed['cal_done_ns']}")
+    print(f"class_error = {printed['class_error']}")
 
     # the first window opens at the LSB edge of the first clock edge after the data
     start_ns = FIRST_DATA_NS + 1.0

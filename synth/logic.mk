@@ -4,9 +4,9 @@ LOGIC_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__t
 LOGIC_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC_PORTS := clk rst_n ref_ok c range2 t_next t_now_n pulse_next class_code=class cal_done class_flag step dirp dirn
 
-.PHONY: logic logic-bench logic-reset logic-gates
+.PHONY: logic logic-bench logic-reset logic-gates logic-cosim
 
-logic: build/logic/ts_cal_logic.spice
+logic: build/logic/ts_cal_logic.spice logic-cosim
 
 # the Yosys script reads the liberty file through a link, because it cannot expand PDK_ROOT
 build/logic/ts_cal_logic.spice: rtl/ts_cal_logic.sv synth/ts_cal_logic.ys python/logic_netlist.py
@@ -46,6 +46,21 @@ logic-gates: build/logic/ts_cal_logic_gates.v tests/logic/tb_ts_cal_logic.sv tes
 	  vvp -n build/logic/$${bench}_gates.vvp | tee build/logic/$${bench}_gates.log; \
 	  grep -q '^\(failures\|reset_unknowns\) = 0$$' build/logic/$${bench}_gates.log || exit 1; \
 	done
+
+# The same gates for ngspice's d_cosim, behind hd inverters that give the analog nets real loads
+# and drivers. The linearity bench runs the logic this way, every other deck on transistors.
+LOGIC_COSIM := build/logic/ts_cal_logic_cosim
+
+logic-cosim: $(LOGIC_COSIM).spice $(LOGIC_COSIM).vvp
+
+$(LOGIC_COSIM).spice: build/logic/ts_cal_logic.spice synth/logic_cosim.py python/logic_netlist.py
+	$(PYTHON) synth/logic_cosim.py build/logic/ts_cal_logic.json $(LOGIC_CELLS) $< \
+		--top ts_cal_logic --ports "$(LOGIC_PORTS)" --vvp $(LOGIC_COSIM).vvp \
+		--verilog $(LOGIC_COSIM).v --spice $@
+
+$(LOGIC_COSIM).vvp: $(LOGIC_COSIM).spice build/logic/ts_cal_logic_gates.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.01 -s ts_cal_logic_cosim -o $@ \
+		$(LOGIC_COSIM).v build/logic/ts_cal_logic_gates.v $(LOGIC_MODELS)/primitives.v $(LOGIC_MODELS)/sky130_fd_sc_hd.v
 
 # Stock ORFS flow into build/flow, printing route_violations, setup_slack_ns and hold_slack_ns
 .PHONY: flow
