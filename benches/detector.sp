@@ -1,5 +1,6 @@
-tinfoil-steer process detector, class and margins at one corner
+tinfoil-steer process detector, class, margins and comparator hysteresis at one corner
 .param process_class=0
+.param tsweep=0.5m tsweep_start=5u sweep_low=0.97 sweep_high=1.05
 
 * supply with a 100 ns ramp through a kit resistor
 vsupply supply 0 pwl(0 0 100n {vdd})
@@ -26,7 +27,31 @@ vsense_b risense_b 0 {vdd-0.76}
 viref_a riref_a 0 {vdd/2}
 viref_b riref_b 0 {vdd/2}
 
-.tran 1n 3u
+* hysteresis
+* A second reference and comparator pair, each comparator fed with the replica's trip current
+* times v(sweep), which rises slowly from sweep_low to sweep_high and falls back. The sensor is
+* replaced by this current, which gives way within about 0.2 V of the supply as the sensor PMOS
+* does when the compare node is high. A slower sweep moves the trips by less than 0.05 %.
+vsweep sweep 0 pwl(0 {sweep_low} {tsweep_start} {sweep_low} {tsweep_start+tsweep} {sweep_high}
++ {tsweep_start+2*tsweep} {sweep_low})
+vhyst hyst_in 0 pwl(0 0 100n {vdd})
+xhfeed hyst_in vdda_hyst 0 sky130_fd_pr__res_high_po W=5 L=1 mult=10 m=10
+xhdecouple vdda_hyst 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+xhref vdda_hyst 0 hiref_a hiref_b hvref href_ok ts_pnp_ref
+xhsensor vdda_hyst 0 hvref hsense_a hsense_b ts_pmos_sensor
+vhsense_a hsense_a 0 {vdd-0.76}
+vhsense_b hsense_b 0 {vdd-0.76}
+bhin_a vdda_hyst hin_a i=v(sweep)*(-i(viref_a))*(1-exp(-max(v(vdda_hyst)-v(hin_a),0)/0.05))
+bhin_b vdda_hyst hin_b i=v(sweep)*(-i(viref_b))*(1-exp(-max(v(vdda_hyst)-v(hin_b),0)/0.05))
+xhcompa vdda_hyst 0 hin_a hiref_a hc0 ts_rgc_comparator
+xhcompb vdda_hyst 0 hin_b hiref_b hc1 ts_rgc_comparator
+xhloada hc0 0 0 vdda_hyst vdda_hyst hc0_load sky130_fd_sc_hd__inv_1
+xhloadb hc1 0 0 vdda_hyst vdda_hyst hc1_load sky130_fd_sc_hd__inv_1
+
+* The step limit keeps a few points in each averaging window and 0.01 % steps on the sweep.
+.tran 1n {tsweep_start+2*tsweep} 0 100n
+
+* class and ratios
 .meas tran c0_level find v(c0) at=2.9u
 .meas tran c1_level find v(c1) at=2.9u
 .meas tran supply_current avg i(vsupply) from=2u to=3u
@@ -38,8 +63,21 @@ viref_b riref_b 0 {vdd/2}
 .meas tran c1 param='c1_level > vdd/2 ? 1 : 0'
 .meas tran ratio_a param='-sense_a/trip_a'
 .meas tran ratio_b param='-sense_b/trip_b'
-.meas tran margin_a_pct param='process_class < 0 ? 100*(1-ratio_a) : 100*(ratio_a-1)'
-.meas tran margin_b_pct param='process_class > 0 ? 100*(ratio_b-1) : 100*(1-ratio_b)'
+
+* trips as ratios of the sensed to the replica's trip current, and the hysteresis in percent
+* of the falling trip
+.meas tran trip_rise_a find v(sweep) when v(hc0)='vdd/2' rise=1 td='tsweep_start'
+.meas tran trip_fall_a find v(sweep) when v(hc0)='vdd/2' fall=1 td='tsweep_start+tsweep'
+.meas tran trip_rise_b find v(sweep) when v(hc1)='vdd/2' rise=1 td='tsweep_start'
+.meas tran trip_fall_b find v(sweep) when v(hc1)='vdd/2' fall=1 td='tsweep_start+tsweep'
+.meas tran hysteresis_a_pct param='100*(trip_rise_a/trip_fall_a - 1)'
+.meas tran hysteresis_b_pct param='100*(trip_rise_b/trip_fall_b - 1)'
+
+* Each margin is taken against the trip that the die must stay clear of: the rising trip for a
+* comparator whose output should be high, which the hysteresis moves towards the die, and the
+* falling trip for one whose output should be low.
+.meas tran margin_a_pct param='process_class < 0 ? 100*(1-ratio_a/trip_fall_a) : 100*(ratio_a/trip_rise_a-1)'
+.meas tran margin_b_pct param='process_class > 0 ? 100*(ratio_b/trip_rise_b-1) : 100*(1-ratio_b/trip_fall_b)'
 .meas tran margin_pct param='min(margin_a_pct, margin_b_pct)'
 .meas tran class_error param='c1 - (1 - c0) - process_class'
 .meas tran det_power_mw param='-1000*vdd*supply_current'
@@ -47,6 +85,7 @@ viref_b riref_b 0 {vdd/2}
 .meas tran input_b find v(isense_b) at=2.9u
 
 .save v(c0) v(c1) i(vsupply) i(vsense_a) i(vsense_b) i(viref_a) i(viref_b) v(isense_a) v(isense_b)
++ v(sweep) v(hc0) v(hc1)
 
 .control
 set num_threads=1

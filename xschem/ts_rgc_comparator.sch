@@ -50,3 +50,18 @@ C {devices/lab_pin.sym} 280 -380 0 0 {name=l25 sig_type=std_logic lab=ybar}
 C {devices/lab_pin.sym} 320 -350 0 1 {name=l26 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 320 -380 0 1 {name=l27 sig_type=std_logic lab=vssa}
 T {output inverter} 340 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -380 0 0 {name=MH L=2 W=0.6 nf=1 mult=1 ad=0.174 pd=1.78 as=0.174 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 580 -350 0 1 {name=l28 sig_type=std_logic lab=hyst}
+C {devices/lab_pin.sym} 540 -380 0 0 {name=l29 sig_type=std_logic lab=cgate}
+C {devices/lab_pin.sym} 580 -410 0 1 {name=l30 sig_type=std_logic lab=isense}
+C {devices/lab_pin.sym} 580 -380 0 1 {name=l31 sig_type=std_logic lab=isense}
+T {hysteresis tap beside MC, takes about 2 % of the sensed current.
+At 0.6/2 the share stays within 1.7 to 2.0 % over the corners,
+and a 0.42 um wide tap spread it by a factor of two} 600 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 -380 0 0 {name=MS L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 -410 0 1 {name=l32 sig_type=std_logic lab=hyst}
+C {devices/lab_pin.sym} 1320 -380 0 0 {name=l33 sig_type=std_logic lab=ybar}
+C {devices/lab_pin.sym} 1360 -350 0 1 {name=l34 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1360 -380 0 1 {name=l35 sig_type=std_logic lab=vssa}
+T {dumps the tap while out is low, which moves the rising trip up.
+Minimum size, since it only switches and its gate is the sole load it adds to ybar} 1380 -340 0 0 0.2 0.2 {}
