@@ -17,22 +17,22 @@
 Xh nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 outp outn cal_done class0 class1 class_flag vdda vddd ts_harness
 + vdd={vdd} range_ma=2
 
-* code 255 from the clock edge at 455 ns, code 0 again from 475 ns; the updates from 465 and
-* 485 ns carry no data change and give the settled values
-Vd0 nd0 0 PWL(0 0 452.45n 0 452.55n {vdd} 472.45n {vdd} 472.55n 0)
-Vd1 nd1 0 PWL(0 0 452.45n 0 452.55n {vdd} 472.45n {vdd} 472.55n 0)
-Vd2 nd2 0 PWL(0 0 452.45n 0 452.55n {vdd} 472.45n {vdd} 472.55n 0)
-Vd3 nd3 0 PWL(0 0 452.45n 0 452.55n {vdd} 472.45n {vdd} 472.55n 0)
-Vd4 nd4 0 PWL(0 0 452.45n 0 452.55n {vdd} 472.45n {vdd} 472.55n 0)
-Vd5 nd5 0 PWL(0 0 452.45n 0 452.55n {vdd} 472.45n {vdd} 472.55n 0)
-Vd6 nd6 0 PWL(0 0 452.45n 0 452.55n {vdd} 472.45n {vdd} 472.55n 0)
-Vd7 nd7 0 PWL(0 0 452.45n 0 452.55n {vdd} 472.45n {vdd} 472.55n 0)
+* code 255 from the clock edge at 500 ns, code 0 again from 520 ns; the updates from 510 and
+* 530 ns carry no data change and give the settled values
+Vd0 nd0 0 PWL(0 0 497.45n 0 497.55n {vdd} 517.45n {vdd} 517.55n 0)
+Vd1 nd1 0 PWL(0 0 497.45n 0 497.55n {vdd} 517.45n {vdd} 517.55n 0)
+Vd2 nd2 0 PWL(0 0 497.45n 0 497.55n {vdd} 517.45n {vdd} 517.55n 0)
+Vd3 nd3 0 PWL(0 0 497.45n 0 497.55n {vdd} 517.45n {vdd} 517.55n 0)
+Vd4 nd4 0 PWL(0 0 497.45n 0 497.55n {vdd} 517.45n {vdd} 517.55n 0)
+Vd5 nd5 0 PWL(0 0 497.45n 0 497.55n {vdd} 517.45n {vdd} 517.55n 0)
+Vd6 nd6 0 PWL(0 0 497.45n 0 497.55n {vdd} 517.45n {vdd} 517.55n 0)
+Vd7 nd7 0 PWL(0 0 497.45n 0 497.55n {vdd} 517.45n {vdd} 517.55n 0)
 
 .save v(outp) v(outn)
 .control
 set num_threads=1
 option method=gear klu
-tran 50p 495n 422n 100p uic
+tran 50p 540n 467n 100p uic
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(outp) v(outn)
