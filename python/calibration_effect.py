@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import os
 import shutil
 import subprocess
 import sys
@@ -105,7 +106,7 @@ def markdown(table):
 
 # Runs
 
-def run_variant(variant, work, jobs):
+def run_variant(variant, work, jobs, options):
     patch, corners = PLAN[variant]
     copy = work / variant
     if copy.exists():
@@ -117,8 +118,10 @@ def run_variant(variant, work, jobs):
     subprocess.run(["make", "-s", "netlists"], cwd=copy, check=True, stdout=subprocess.DEVNULL)
     # one call for both ranges, because each signoff sim empties its output folder first
     ranges = ",".join(str(range_ma) for range_ma in RANGES)
+    environment = dict(os.environ, TS_LINEARITY_OPTIONS=options)
     subprocess.run(["signoff", "sim", CONFIG, "linearity", "--corner", ",".join(corners),
-                    "--at", f"range_ma={ranges}", "--samples", "0", "-j", str(jobs)], cwd=copy, check=True)
+                    "--at", f"range_ma={ranges}", "--samples", "0", "-j", str(jobs)],
+                   cwd=copy, check=True, env=environment)
 
 
 def codes_file(work, variant, corner, range_ma):
@@ -140,6 +143,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", default=str(ROOT / "build/calibration"), help="folder for the copies")
     parser.add_argument("--jobs", type=int, default=2, help="cores for each signoff sim")
+    # The steps are a few hundredths of an LSB, and at the default reltol the carries move by up to
+    # 0.03 LSB from run to run of slightly different netlists, so the table is made ten times tighter.
+    parser.add_argument("--options", default="reltol=1e-4", help="ngspice options of every ramp")
     parser.add_argument("--collect-only", action="store_true", help="read the runs already made")
     parser.add_argument("--variant", action="append", choices=sorted(PLAN), help="run only these variants")
     args = parser.parse_args(argv)
@@ -148,7 +154,7 @@ def main(argv=None):
 
     if not args.collect_only:
         for variant in args.variant or PLAN:
-            run_variant(variant, work, args.jobs)
+            run_variant(variant, work, args.jobs, args.options)
     try:
         table = collect(work)
     except TableError as error:
