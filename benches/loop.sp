@@ -11,6 +11,8 @@ XMPO1 ybar iref vdda vdda sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as
 XMNO1 ybar iref vssa vssa sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 XMPO2 out ybar vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
 XMNO2 out ybar vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMH hyst cgate isense isense sky130_fd_pr__pfet_01v8_lvt L=2 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 mult=1 m=1
+XMS hyst ybar vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 .ends
 
 .subckt loop_ref_cut vdda vssa iref_a iref_b vref ref_ok loop_in loop_out
