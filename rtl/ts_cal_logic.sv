@@ -123,12 +123,14 @@ module ts_cal_logic (
     // Each entry is {sign, size}: sign 1 steers the step into outn, which removes charge from
     // the update in which a unary cell turns on, and the size counts step units of the cells'
     // binary-weighted calibration sources. The flagged pattern is taken as typical.
-    localparam logic [3:0] StepSlowLow     = 4'b1010;
-    localparam logic [3:0] StepSlowHigh    = 4'b1010;
-    localparam logic [3:0] StepTypicalLow  = 4'b1010;
-    localparam logic [3:0] StepTypicalHigh = 4'b1010;
-    localparam logic [3:0] StepFastLow     = 4'b1010;
-    localparam logic [3:0] StepFastHigh    = 4'b1010;
+    // Set from ramps with the step held off (make calibration-effect): in the 2 mA range the turn-on
+    // update gains charge in every class, in the 1 mA range the typical and fast dies lose some.
+    localparam logic [3:0] StepSlowLow     = 4'b0000;
+    localparam logic [3:0] StepSlowHigh    = 4'b1101;
+    localparam logic [3:0] StepTypicalLow  = 4'b0001;
+    localparam logic [3:0] StepTypicalHigh = 4'b1011;
+    localparam logic [3:0] StepFastLow     = 4'b0010;
+    localparam logic [3:0] StepFastHigh    = 4'b1001;
 
     logic [3:0] entry;
 
