@@ -26,3 +26,7 @@ The 480 target is not met. Going lower needs a change of behaviour, for example 
 ## Checks
 
 The RTL and the synthesised cells pass both testbenches (`make logic-bench`, `make logic-reset`, and `make logic-gates` for the cells). The transistor-level deck tests/logic/ts_cal_logic_tran.sp gives cal_done at 346 ns (the 65th rising edge after ref_ok) at tt, ss_cold and ff_cold, with the right class levels and only the expected pulse.
+
+## Later
+
+The calibration step table (class and range2 to a step of selectable size and sign) and the limit of two restarts brought the logic to 690 MOS (`make logic`). doc/notes/digital-restart-limit-hysteresis.md has the figures of the restart limit.
