@@ -118,10 +118,12 @@ def run_variant(variant, work, jobs, options):
     subprocess.run(["make", "-s", "netlists"], cwd=copy, check=True, stdout=subprocess.DEVNULL)
     # one call for both ranges, because each signoff sim empties its output folder first
     ranges = ",".join(str(range_ma) for range_ma in RANGES)
+    # signoff sim also exits non-zero for the model's rows that no ramp can meet yet, so a failed
+    # ramp shows as its missing codes.csv when the table is read.
     environment = dict(os.environ, TS_LINEARITY_OPTIONS=options)
     subprocess.run(["signoff", "sim", CONFIG, "linearity", "--corner", ",".join(corners),
                     "--at", f"range_ma={ranges}", "--samples", "0", "-j", str(jobs)],
-                   cwd=copy, check=True, env=environment)
+                   cwd=copy, check=False, env=environment)
 
 
 def codes_file(work, variant, corner, range_ma):
