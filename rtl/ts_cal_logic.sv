@@ -132,24 +132,30 @@ module ts_cal_logic (
     localparam logic [3:0] StepFastLow     = 4'b0010;
     localparam logic [3:0] StepFastHigh    = 4'b1001;
 
-    logic [3:0] entry;
+    // Both ranges' entries are decoded from the held class, and range2 picks one in the last
+    // stage, which keeps the path from the range2 pin short.
+    logic [3:0] entry_low, entry_high;
+    logic [4:0] out_low, out_high;
 
     always_comb begin
-        if (slow)      entry = range2 ? StepSlowHigh    : StepSlowLow;
-        else if (fast) entry = range2 ? StepFastHigh    : StepFastLow;
-        else           entry = range2 ? StepTypicalHigh : StepTypicalLow;
-        if (!cal_done) entry = 4'b0000;
+        if (slow)      {entry_high, entry_low} = {StepSlowHigh, StepSlowLow};
+        else if (fast) {entry_high, entry_low} = {StepFastHigh, StepFastLow};
+        else           {entry_high, entry_low} = {StepTypicalHigh, StepTypicalLow};
+        if (!cal_done) {entry_high, entry_low} = 8'h00;
     end
 
-    assign step = entry[2:0];
-    assign dirp = ~entry[3] & (entry[2:0] != 3'b000);
-    assign dirn =  entry[3] & (entry[2:0] != 3'b000);
+    assign out_low  = {~entry_low[3] & (entry_low[2:0] != 3'b000), entry_low[3] & (entry_low[2:0] != 3'b000), entry_low[2:0]};
+    assign out_high = {~entry_high[3] & (entry_high[2:0] != 3'b000), entry_high[3] & (entry_high[2:0] != 3'b000), entry_high[2:0]};
+    assign {dirp, dirn, step} = range2 ? out_high : out_low;
 
     // calibration pulse
+    // The pulse runs in every class once cal_done is high. Where the table's step is zero no
+    // branch is selected and the pulse steers no current, and range2 and the table stay out of
+    // this path, which must meet the drivers' setup half a period after t_next moves.
     logic       active;
     logic [7:0] t_above;
 
-    assign active  = dirp | dirn;
+    assign active  = cal_done;
     assign t_above = {1'b0, t_next};
 
     always_comb begin

@@ -214,7 +214,7 @@ module tb_ts_cal_logic;
             check({where, " step"}, step, entry[2:0]);
             check({where, " dirp"}, dirp, active & ~entry[3]);
             check({where, " dirn"}, dirn, active & entry[3]);
-            check_pulses(where, active);
+            check_pulses(where, 1'b1);
         end
         range2 = range_before;
     endtask
