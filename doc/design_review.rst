@@ -119,3 +119,98 @@ figures below come from the schematic.
        their real loads, and prints the worst margin of all. The core loop has no unity-gain crossing,
        so its gain margin is printed beside it.
      - ``loop_margin`` at every corner.
+
+The first circuit was then run whole, and the revised plan read again for faults between the
+calibration, the drawn array and the model. The figures below come from the schematic unless they
+say extracted, 2 mA range and nominal devices unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - F1
+     - high
+     - Every clock edge put a glitch of 0.5 to 1.3 LSB on the differential output with no code
+       change, because the driver's clocked latch sat directly on the switch gates. The glitch, not
+       the step, set settle at 3.23 to 3.65 ns.
+     - The slave latch drives the switches through a static inverter pair (24 MOS a driver), and
+       the state for the logic is taken from the driver output through an inv_1 on every data
+       driver (doc/notes/ts_latch_driver-clocked-output.md, doc/notes/ts_core-state-tap-skew.md).
+     - ``feedthrough`` (project row, at most 0.25 LSB) and ``settle`` on the step bench at every
+       corner, with the array extracted.
+   * - F2
+     - high
+     - With the pulse held off the carry update gained up to 0.28 LSB, and the slow class's step
+       into outp doubled it. The step scaled with the range while the raw error did not.
+     - The excess came from the clocked driver output and, once that was static, from the state
+       tap on the latch node. Both were removed at their cause, which leaves a raw carry error
+       within 0.1 LSB. The step is now built from one, two and four copies of one device, steered
+       into outp or outn, and a table in ts_cal_logic sets its size and sign for each class and
+       range from the measured raw error.
+     - ``make calibration-effect`` (README, calibration table).
+   * - F3
+     - medium
+     - A fast die calibrated as slow read 0.28 LSB at ff_cold, above its raw error.
+     - The steps are a few hundredths of an LSB, so a class one or two off moves DNL by that much.
+     - ``make calibration-effect``: the class forced one off at ss_hot and ff_cold and two off at
+       both, in both ranges.
+   * - F4
+     - high
+     - One linearity run took 9.9 CPU minutes, and CI 265 CPU minutes on two cores, against a
+       120 minute stop.
+     - The linearity bench runs the logic through d_cosim with hd cells at its boundary, every
+       bench starts its codes right after cal_done, the drawn array is simulated with its
+       parallel devices merged, and the function fault runs at tt only.
+     - CPU minutes of CI in every landing's note.
+   * - F5
+     - low
+     - The vref amplifier's phase margin was 46.5 deg at ff_cold against 45.
+     - Met, and kept in view.
+     - ``loop_margin``.
+   * - S1
+     - high
+     - A cascode a unit would give the extracted array 504 MOS and every run about a third more
+       CPU time.
+     - The cascodes are shared, one per cell quarter. Magic extracts 454 devices (76 of them
+       shorted dummies), and python/merge_parallel.py merges the parallel ones into 98 instances
+       with m and mult equal to their count, as LVS merges them, so the simulated array costs what
+       its schematic did.
+     - ``make extracted`` prints the counts; CPU minutes in the landing note.
+   * - S2
+     - high
+     - LVS could not match a cascode a unit, and a cell merged into m=32 with mult=1 would draw one
+       unit's sigma for the whole cell.
+     - Each cell's sources join on one strap. The merge keeps mult equal to m, so the mismatch
+       model sees the whole area.
+     - ``lvs`` in signoff/ts_unary_array.toml, and ``unit_sigma_ratio`` (project row) on the
+       extracted array.
+   * - S3
+     - high
+     - The step bench took the settled value while the calibration pulse still flowed, so a step
+       0.6 LSB short at 4 ns read 2.9 ns and passed.
+     - The settled value comes from the update after next, before the data move
+       (``--final-ns 10 15``).
+     - ``tests/test_ts_measure.py`` carries that case (4.5 ns); ``settle``.
+   * - S4
+     - medium
+     - With the array listed by its layout, a fault in ts_cell_unary reached no deck, and the
+       linearity bench defined the array twice.
+     - The function fault sits in ts_cell_binary, and the command bench includes only the levels
+       above the listed cells. The model fault belongs to the model.
+     - ``faults`` in CI.
+   * - S5
+     - medium
+     - Without hysteresis or a bound on the restarts, a die at a trip point may never raise
+       cal_done.
+     - The count restarts at most twice, and the class is the sample held at the end. Each
+       comparator has about 1.8 % hysteresis on its rising trip (two devices), well inside the 8 %
+       margin, which is counted against the trip that the hysteresis moves. A majority of the last
+       32 samples was built first and passed its benches, but it grew the logic from 580 to 942 MOS
+       and a step run from 2.5 to 4.0 CPU minutes (doc/notes/digital-restart-limit-hysteresis.md).
+     - the logic bench's random-c case (cal_done by edge 191), ``comparator_hysteresis_a`` and
+       ``_b`` (project rows), and ``detector_margin`` at every corner.
