@@ -3,80 +3,126 @@
 tinfoil-steer is an 8-bit, 200 MS/s current-steering transmit DAC for SKY130, meant for the driver
 path of an optical link. It steers 255 equal units of current between outp and outn, each
 terminated in 50 ohm to ground with 2 pF of pad load, with a full scale of 1 mA or 2 mA. A process
-detector classifies the die as slow, typical or fast once after reset, and the class sets a small
-calibration current in each unary cell for the one update in which that cell turns on. The
+detector classifies the die as slow, typical or fast once after reset, and the class and the range
+set a small calibration step in each unary cell for the one update in which that cell turns on. The
 technique follows "A 10-bit 400-MS/s Current-Steering DAC with Process Calibration" (section II,
 the process detector and the current cells).
 
 ```
-        d[7:5] -> ts_decoder (hd cells) -t_next-+-> 7 ts_latch_driver -> 7 ts_cell_unary --+
-        d[4:0] -------------------------------------> 5 ts_latch_driver -> 5 ts_cell_binary -+-> outp, outn
-                                                |    7 ts_latch_driver (calibration) ----^      50 ohm || 2 pF
-                                                v
+        d[7:5] -> ts_decoder (hd cells) -t_next-+-> 7 ts_latch_driver -> ts_unary_array (drawn) -+
+        d[4:0] -------------------------------------> 5 ts_latch_driver -> 5 ts_cell_binary -------+-> outp, outn
+                                                |    7 ts_latch_driver (calibration) ----^            50 ohm || 2 pF
+                                                v                                     step, dirp, dirn
   ts_pnp_ref -> ts_pmos_sensor -> 2 ts_rgc_comparator -> ts_cal_logic --pulse_next[6:0]--+
   iref (50 uA) -> ts_bias (x8 gain, cascoded replica, range2) -> vbp, vcp to every cell
 ```
 
 ## Results
 
-Every figure below comes from the schematic: the leaf netlists from xschem and the synthesised
-logic as hd cells, simulated in ngspice 45 with the sky130A models. No layout is drawn yet, so the
-settle row, which the specification states with the unary array extracted, is a schematic figure
-too. Run A is `signoff run signoff/tinfoil_steer.toml` of 2026-12-22 (verdict SIGNOFF OPEN, open
-items only the model's rows); run B is `signoff sim signoff/tinfoil_steer.toml slowramp function`
-of the same day, after the slow-ramp bench was added. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V,
--40 C), ss_hot (1.7 V, 85 C), ff_cold (1.9 V, -40 C); mismatch is 10 fixed-seed samples at tt.
+Every figure in this table comes from run F, `.ci/run` on a clean clone of commit e8a0386 on
+2026-12-23 (8 cores). The unary array is simulated from its extracted layout (capacitance only,
+parallel devices merged), and every other block from its schematic: the leaf netlists from xschem
+and the synthesised logic as hd cells, in ngspice 45 with the sky130A models. Corners: tt (1.8 V,
+27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C), ff_cold (1.9 V, -40 C). Mismatch is 10
+fixed-seed samples at tt.
 
-| row | limit | worst | where | status | run |
-| --- | --- | --- | --- | --- | --- |
-| dnl, both ranges, nominal devices | at most 0.5 LSB | 0.389 LSB | ss_hot, 2 mA | met | A, schematic |
-| dnl_mismatch | at most 0.5 LSB | 0.263 LSB | tt, 2 mA, sample 1 | met | A, schematic |
-| inl_mismatch | at most 1.0 LSB | 0.395 LSB | tt, 1 mA, sample 4 | met | A, schematic |
-| settle, full-scale step, 2 mA | at most 4.0 ns | 3.65 ns | ss_hot | met | A, schematic |
-| range_ratio | 1.96 to 2.04 | 1.985 to 1.989 | ss_cold to ff_cold | met | A, schematic |
-| power, 10 MHz tone, 2 mA | at most 10 mW | 5.88 mW | tt | met | A, schematic |
-| function_typical, both ranges | at most 0.25 LSB | 0.040 LSB | tt, 1 mA | met | A, schematic |
-| function, every corner | at most 0.5 LSB | 0.093 LSB | ff_cold, 1 mA | met | A, schematic |
-| process_class | within 0.5 | 0 at every corner | both ranges | met | A, schematic |
-| loop_margin | at least 45 deg | 46.5 deg | ff_cold | met | A, schematic |
-| reference_startup | at most 300 ns | 90.0 ns | ss_hot | met | A, schematic |
-| sfdr | at least 48 dB | not measured | | open: the model is not built | A |
-| sfdr_stretch (stretch) | at least 55 dB | not measured | | open: the model is not built | A |
-| model_dnl_agreement | at most 0.15 LSB | not measured | | open: the model is not built | A |
-| logic_bench | 0 failures | 0 | Icarus | met | A, RTL |
-| logic_reset | 0 unknowns | 0 | Icarus | met | A, RTL |
-| logic_route | 0 violations | 0 | stock OpenROAD flow | met | A, flow |
-| logic_setup_slack | at least 0 ns | +0.053 ns | flow's slow and fast corners | met | A, flow |
-| logic_hold_slack | at least 0 ns | +0.139 ns | flow's slow and fast corners | met | A, flow |
-| detector_margin (project row) | at least 8 % | 13.4 % | tt | met | A, schematic |
-| detector_margin_typical_range (project row) | at least 8 % | 10.2 % | tt, 85 C, 1.9 V | met | A, schematic |
-| detector_class_typical_range (project row) | within 0.5 | 0 | tt, -40 and 85 C, 1.7 and 1.9 V | met | A, schematic |
-| slow_ramp_class (project row) | within 0.5 | 0 at every corner | 10 us ramp, class taken at 1.70 to 1.76 V | met | B, schematic |
+| row | limit | worst | where | status |
+| --- | --- | --- | --- | --- |
+| dnl, both ranges, nominal devices | at most 0.5 LSB | 0.123 LSB | ss_cold, 1 mA | met |
+| dnl_mismatch | at most 0.5 LSB | 0.251 LSB | tt, 1 mA, sample 9 | met |
+| inl_mismatch | at most 1.0 LSB | 0.355 LSB | tt, 1 mA, sample 10 | met |
+| settle, full-scale step, 2 mA | at most 4.0 ns | 1.836 ns | ss_hot | met |
+| range_ratio | 1.96 to 2.04 | 1.987 to 1.991 | ss_cold to ff_cold | met |
+| power, 10 MHz tone, 2 mA | at most 10 mW | 5.92 mW | tt | met |
+| function_typical, both ranges | at most 0.25 LSB | 0.049 LSB | tt, 2 mA | met |
+| function, every corner | at most 0.5 LSB | 0.060 LSB | ss_cold, 2 mA | met |
+| process_class | within 0.5 | 0 at every corner | both ranges | met |
+| loop_margin | at least 45 deg | 46.5 deg | ff_cold | met |
+| reference_startup | at most 300 ns | 90.1 ns | ss_hot | met |
+| sfdr | at least 48 dB | not measured | | open: the model is not built |
+| sfdr_stretch (stretch) | at least 55 dB | not measured | | open: the model is not built |
+| model_dnl_agreement | at most 0.15 LSB | not measured | | open: the model is not built |
+| logic_bench | 0 failures | 0 | Icarus, RTL | met |
+| logic_reset | 0 unknowns | 0 | Icarus, RTL | met |
+| logic_route | 0 violations | 0 | stock OpenROAD flow | met |
+| logic_setup_slack | at least 0 ns | +0.261 ns | flow's slow and fast corners | met |
+| logic_hold_slack | at least 0 ns | +0.143 ns | flow's slow and fast corners | met |
+| feedthrough (project row) | at most 0.25 LSB | 0.063 LSB | tt | met |
+| detector_margin (project row) | at least 8 % | 12.7 % | tt | met |
+| detector_margin_typical_range (project row) | at least 8 % | 9.87 % | tt, 85 C, 1.9 V | met |
+| detector_class_typical_range (project row) | within 0.5 | 0 | tt, -40 and 85 C, 1.7 and 1.9 V | met |
+| comparator_hysteresis_a and _b (project rows) | 0.5 to 3 % | 1.73 to 1.98 % | every corner | met |
+| comparator hysteresis over the typical range (project rows) | 0.5 to 3 % | 1.75 to 1.91 % | tt, -40 and 85 C, 1.7 and 1.9 V | met |
+| slow_ramp_class (project row) | within 0.5 | 0 at every corner | 10 us supply ramp | met |
+| unit_sigma_ratio (project row) | 0.12 to 0.25 | 0.167 | tt, mean of 10 seeds | met |
 
-The whole circuit has 1177 MOS devices: 566 in the synthesised calibration logic and 6 in its clock
-buffer, 554 in the converter core (19 latch drivers of 20, the decoder's 48, the unary array's 70,
-the binary cells' 30 and the clock buffers' 26), 36 in the detector and 15 in ts_bias. One linearity
-run (a full-rate ramp of 257 updates on the whole circuit, 2 mA range, schematic) takes 9.9 CPU
-minutes at tt and 6.2 CPU minutes at ss_hot on one core. The ss_hot figure is `time` around
-`signoff sim signoff/tinfoil_steer.toml linearity --corner ss_hot --at range_ma=2 --samples 0 -j 1`,
-and the tt figure comes from a one-core run of the same bench in an earlier session. That is more than the 6 CPU minutes aimed at, with the device count already cut to 1177. Run A took
-39 minutes on 8 cores.
+The verdict of signoff/tinfoil_steer.toml is SIGNOFF OPEN, with only the model's two rows open.
+signoff/ts_unary_array.toml gives SIGNOFF PASS: DRC clean in the KLayout deck and in Magic, LVS
+match, 11,444 um², and its settle row at 1.616 ns (tt), 1.906 ns (ss_cold and ss_hot) and 1.457 ns
+(ff_cold). That is the same step deck as in the whole configuration, which reads 0.05 to 0.09 ns
+less. The two configurations assemble the deck's cells in a different order, and the difference
+between them has not been traced.
 
-Run C repeats that linearity command with reltol ten times tighter (TS_LINEARITY_OPTIONS set to
-reltol=1e-4) in the 2 mA range, on the schematic, at ss_cold, ss_hot and ff_cold. The tt pair comes
-from the same comparison in an earlier session. The DNL moves by little:
+The figures by corner, from the same run:
 
-| corner | DNL, run A | DNL, run C | change |
-| --- | --- | --- | --- |
-| tt | 0.2269 LSB | 0.2258 LSB | 0.001 LSB |
-| ss_cold | 0.3331 LSB | 0.3344 LSB | 0.001 LSB |
-| ss_hot | 0.3892 LSB | 0.3990 LSB | 0.010 LSB |
-| ff_cold | 0.0779 LSB | 0.0730 LSB | 0.005 LSB |
+| corner | DNL 1 mA | DNL 2 mA | settle | feedthrough | loop margin | detector margin |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.059 LSB | 0.065 LSB | 1.568 ns | 0.063 LSB | 58.2 deg | 12.7 % |
+| ss_cold | 0.123 LSB | 0.118 LSB | 1.817 ns | 0.051 LSB | 58.9 deg | 29.4 % |
+| ss_hot | 0.055 LSB | 0.062 LSB | 1.836 ns | 0.047 LSB | 62.8 deg | 24.7 % |
+| ff_cold | 0.076 LSB | 0.090 LSB | 1.425 ns | 0.062 LSB | 46.5 deg | 13.8 % |
 
-The linearity bench also prints the DNL of the values settled at the end of each update, which no
-row judges. It is not resolved at the default tolerance: at ss_hot it reads 0.51 LSB in run A and
-0.44 LSB in run C, and at tt 0.34 and 0.22 LSB. The rows judge the mean over each update,
-which is the charge that each sample delivers.
+The first circuit, with a clocked driver output stage and the array as a schematic with estimated
+wire loads, read settle 3.23 to 3.65 ns and a glitch of 0.5 to 1.3 LSB at every clock edge. The
+static driver output took feedthrough to 0.05 to 0.06 LSB and settle to 1.4 to 1.8 ns
+(doc/notes/ts_latch_driver-clocked-output.md).
+
+## How it works
+
+The unit source is a pfet_01v8 of 8/2 um. The 32 units of a unary cell share four pfet_01v8_lvt
+cascodes of 32/0.5 um, one per quarter, and each cell steers its current with a pair of
+pfet_01v8_lvt switches (two fingers of 8/0.35 um) whose n-well sits on the pair's common node, so
+the switch adds no body effect to the headroom at ss_cold. The five binary cells hold 1 to 16
+units and carry dummy gates so that every driver sees the load of a unary cell. Every unit of a
+schematic carries `mult` equal to `m`, which the PDK's mismatch model divides by, and the extracted
+array keeps that on its merged devices, so a 32-unit cell shows 1/sqrt(32) of a unit's sigma.
+
+ts_bias copies the 50 uA of iref eight times into a cascoded replica of 51 units, which sets the
+gate line vbp of all 255 sources. In the 1 mA range a second replica half is switched in, so the
+same gate line carries half the unit current. The gain stage is there because the gate line holds
+about 50 pF, which a 50 uA diode settles far too slowly (doc/notes/ts_bias-gate-line-settling.md).
+
+The detector compares a pfet_01v8_lvt sensor current with a pnp_05v5 and res_high_po reference that
+has a delta-VBE share. The sensor's drive is set by the reference through resistors of the same
+kind, so the resistor corner and most of the temperature drift cancel in the ratio. Two
+regulated-cascode comparators at trip ratios 0.75 and 1.0 give c0 (not slow) and c1 (fast). Each
+has about 1.8 % of hysteresis on its rising trip, so that c does not chatter when the sensed ratio
+sits at a trip, and ts_pnp_ref raises ref_ok once its amplifier has settled.
+
+ts_cal_logic holds reset until rst_n and ref_ok, releases it through a two-flop synchroniser,
+synchronises c[1:0] and counts 64 updates. The count restarts if c[1:0] moves in its second half,
+but at most twice, and the class is the last held sample. cal_done then gates the logic's clock off.
+The class and range2 select the calibration step from a table:
+
+| class | 1 mA range | 2 mA range |
+| --- | --- | --- |
+| slow | 0 | 5 units into outn |
+| typical | 1 unit into outp | 3 units into outn |
+| fast | 2 units into outp | 1 unit into outn |
+
+A unit is one copy of a pfet_01v8 of 0.42/8 um on vbp, about 0.03 of one unit source's current. Each
+unary cell holds one, two and four copies behind nfet selects (step[2:0]), a pfet pair that sends
+their current to vssa or, for the update in which that cell turns on, to the sign selects (dirp,
+dirn) into outp or outn. The step goes into one output, so a unit moves the differential output by
+0.012 to 0.018 LSB in the 2 mA range. The table was set from the raw carry error that
+`make calibration-effect` measured with the calibration held off. The pulse for the highest unary
+cell that turns on (pulse_next) is latched by its own latch driver at the same edge as the cell's
+switches. The logic takes t_now from inverters on the unary drivers' q, so it keeps no copy of the
+code, and every data driver carries the same inverter so that the carries see equal loads.
+
+Each switch pair is driven by ts_latch_driver, a master-slave latch of 24 transistors whose slave
+drives the switches through a static inverter pair, so no clocked device sits on a switch gate. Its
+two outputs cross low, so a pair is never off at once.
 
 ## Ports of tinfoil_steer
 
@@ -90,65 +136,136 @@ which is the charge that each sample delivers.
 | rst_n | input | low restarts calibration. It must stay low until vdda and vddd are both above 1.7 V. |
 | iref | input | 50 uA drawn out of the pin by the user's current source |
 | outp, outn | output | current outputs, each into 50 ohm to ground |
-| cal_done, class[1:0], class_flag | output | calibration status (class 00 slow, 01 typical, 11 fast; class_flag marks the invalid detector pattern 10, which is taken as typical) |
+| cal_done, class[1:0], class_flag | output | calibration status (class 00 slow, 01 typical, 11 fast, and class_flag marks the invalid detector pattern 10, which is taken as typical) |
 
 Before cal_done the class reads typical and no calibration current flows. Calibration takes 64
-updates after rst_n and the detector's ref_ok are both high. In the function and slowramp benches
-cal_done rises 320 to 385 ns after rst_n at every corner (runs A and B).
+updates after rst_n and the detector's ref_ok are both high, and at most 191 if c[1:0] moves late
+in the count. In the function and linearity benches of run F cal_done rises 380 to 420 ns after
+time zero (rst_n is released at 40 ns). Switching in the calibration step at cal_done kicks the gate line vbp, which
+moves the output by about 0.66 LSB and settles with a time constant of about 10 ns, so codes should
+start about 60 ns after cal_done. The benches start them at 477.5 to 480 ns.
 
-## How it works
+## Layout
 
-The unit source is a pfet_01v8 of 8/2 um under a pfet_01v8_lvt cascode, and each cell steers its
-current with a pair of pfet_01v8_lvt switches whose n-well sits on the pair's common node, so the
-switch adds no body effect to the headroom at ss_cold. The five binary cells hold 1 to 16 units and
-carry dummy gates so that every driver sees the load of a unary cell. Every unit is carried by
-`mult` equal to `m`, which the PDK's mismatch model divides by, so a 32-unit cell shows 1/sqrt(32) of
-a unit's sigma.
+The unary array is drawn (doc/ts_unary_array.md): seven 32-unit cells in 77.0 by 148.6 um, with
+common-centroid sources in eight rows, shared cascodes, edge dummies, the calibration devices, each
+switch pair in its own n-well and the outp and outn rails between two vssa shields. Every other
+block is still a schematic.
 
-ts_bias copies the 50 uA of iref eight times into a cascoded replica of 51 units, which sets the
-gate line vbp of all 255 sources. In the 1 mA range a second replica half is switched in, so the
-same gate line carries half the unit current. The gain stage is there because the gate line holds
-about 50 pF, which a 50 uA diode settles far too slowly (doc/notes/ts_bias-gate-line-settling.md).
+![ts_unary_array](doc/ts_unary_array.png)
 
-The detector compares a pfet_01v8_lvt sensor current with a pnp_05v5 and res_high_po reference that
-has a delta-VBE share. The sensor's drive is set by the reference through resistors of the same
-kind, so the resistor corner and most of the temperature drift cancel in the ratio. Two
-regulated-cascode comparators at trip ratios 0.75 and 1.0 give c0 (not slow) and c1 (fast), and
-ts_pnp_ref raises ref_ok once its amplifier has settled.
+## Calibration effect
 
-ts_cal_logic holds reset until rst_n and ref_ok, releases it through a two-flop synchroniser,
-synchronises c[1:0], counts 64 updates (restarting if c[1:0] moves in the last 32), and then holds
-the class. In the slow class the highest unary cell that turns on gets its calibration current
-(about 0.2 LSB) into outp for that one update, and in the fast class into outn. The pulse is latched
-by its own latch driver at the same edge as the cell's switches. t_now comes from the unary
-drivers, so the logic keeps no copy of the code.
+`make calibration-effect` runs the linearity ramp in patched copies under build/calibration: with
+the calibration on, held off (tests/calibration/held_off.patch), and with the step table read for
+the wrong class (one off at ss_hot and ff_cold, two off at both). The ramps run at reltol 1e-4,
+because at the default tolerance the carries move by up to 0.03 LSB between runs of slightly
+different netlists, more than a step unit. The carry error of a carry is the larger DNL magnitude
+of codes 32k and 32k + 1, the two steps around the update in which a unary cell turns on. Run E
+is that target at commit 815c788, with the array extracted and the rest schematic. At that commit
+the pulse ran only in classes with a non-zero step. It now runs in every class, with no current
+where the step is zero, and the step table is the same.
 
-Each switch pair is driven by ts_latch_driver, a 20-transistor master-slave latch whose two outputs
-cross low, so a pair is never off at once.
+| corner | range | raw worst carry | calibrated worst carry | calibrated worst DNL | class one off | class two off |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 2 mA | 0.101 | 0.059 | 0.059 | | |
+| ss_cold | 2 mA | 0.127 | 0.090 | 0.090 | | |
+| ss_hot | 2 mA | 0.126 | 0.071 | 0.071 | 0.094 (typical) | 0.117 (fast) |
+| ff_cold | 2 mA | 0.077 | 0.072 | 0.072 | 0.106 (typical) | 0.140 (slow) |
+| tt | 1 mA | 0.073 | 0.063 | 0.063 | | |
+| ss_cold | 1 mA | 0.082 | 0.082 | 0.082 | | |
+| ss_hot | 1 mA | 0.059 | 0.059 | 0.059 | 0.075 (typical) | 0.090 (fast) |
+| ff_cold | 1 mA | 0.110 | 0.069 | 0.069 | 0.091 (typical) | 0.109 (slow) |
+
+All figures are LSB. The class forced off is given as the worst DNL of that run. The calibration
+lowers the worst carry error in six of the eight cases and leaves the two with a zero step as they
+were. tt is no larger in either range, but the raw error is not halved at ss_cold, ss_hot and
+ff_cold. The raw error has a part shared by the two codes of a carry and a part that falls along
+the ramp, and one step per class and range can follow neither
+(doc/notes/calibration-step-halving.md). That miss is listed in signoff/pending. The first
+circuit's raw carry error was 0.16 to 0.28 LSB and its calibrated DNL up to 0.39 LSB. Most of it
+came from the clocked driver output and the state tap on the latch node, and was removed there.
+
+## Crossings
+
+`make crossings` runs every short bench once at ten corners that the locked set leaves out (run D,
+`signoff sim benches/crossings.toml detector startup loop fullscale step function` at commit
+815c788, extracted array, schematic elsewhere): ss at -40 C and 1.9 V, ff at 85 C and 1.7 V, ss
+with low R and C and ff with high R and C at both temperature ends, and tt at both temperature and
+both supply ends.
+
+| figure | worst over the crossings | where |
+| --- | --- | --- |
+| process class | right at all ten | |
+| detector margin | 9.87 % | tt, 85 C, 1.9 V |
+| comparator hysteresis | 1.66 to 1.99 % | |
+| function error | 0.062 LSB | ss, -40 C, 1.9 V, 2 mA |
+| settle | 1.83 ns | ss with low R and C, 85 C |
+| feedthrough | 0.067 LSB | ff with high R and C, -40 C |
+| range ratio | 1.987 to 1.991 | |
+| reference start-up | 93.7 ns | ff with high R and C, -40 C |
+| loop margin | no value at ss with low R and C, -40 C | see below |
+
+At ss with low R and C and -40 C the comparators' regulated-cascode loop gain falls to -4.3 dB, so
+the loop bench finds no unity-gain crossing. Below unity the loop is stable and the detector still
+reads slow with 42 % margin, but the booster no longer lowers the input impedance. This is listed
+in signoff/pending and not mended yet. The other nine crossings give 52.0 deg or more, the least at
+ff with high R and C and -40 C.
+
+## Simulation cost
+
+The whole circuit has 1427 MOS devices: 684 in the synthesised calibration logic and 6 in its clock
+buffer, 456 in the 19 latch drivers, 24 in the hd inverters on the data drivers' q, 48 in the
+decoder, 98 device instances in the extracted unary array, 30 in the binary cells, 26 in the clock
+buffers, 40 in the detector and 15 in ts_bias. Magic extracts 454 devices from the array (224 unit
+sources, 76 dummies whose terminals are all on vdda, and the cascodes, switches and calibration
+devices), and python/merge_parallel.py merges the parallel ones into 98 instances with m and mult
+equal to their count and drops the dummies.
+
+The linearity bench runs the logic as its gates in Icarus through d_cosim, behind an hd inverter
+on every port, which leaves 833 MOS. One linearity run (257 updates at full rate, 2 mA range, tt)
+takes 3.5 CPU minutes (run G: `time signoff sim signoff/tinfoil_steer.toml linearity --corner tt
+--at range_ma=2 --samples 0 -j 1` at commit e8a0386, 208 s user and 2 s system, on a machine busy
+with run F). With the logic on transistors the same run took 9.9 CPU minutes in the first circuit.
+Run F took 35.5 minutes and 196.3 CPU minutes (194.8 user, 1.5 system).
 
 ## Using it
 
-The project needs these tools on the PATH: `signoff` (the sign-off command of this workplace,
-which judges every row of the specification; only its last line SIGNOFF PASS means signed off),
-ngspice 45, xschem, Yosys, Icarus Verilog and Python 3 with numpy and pytest. The PDK is read
-from $PDK_ROOT (default /opt/pdk).
+The project needs these tools on the PATH: `signoff`, the sign-off command of this workplace,
+which judges every row of the specification (only its last line SIGNOFF PASS means signed off),
+ngspice 45, xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog, OpenROAD with the flow in
+$FLOW_HOME, and Python 3 with numpy and pytest. The PDK is read from $PDK_ROOT (default /opt/pdk).
 
-    make setup     # Python packages, every leaf netlist from xschem, the logic synthesised to hd cells
+    make setup     # Python packages, every leaf netlist from xschem, the logic synthesised to hd cells, the array drawn and extracted
     make test      # unit tests, the logic's benches, and the whole circuit converting at tt
 
 `make test` ends with `signoff sim signoff/tinfoil_steer.toml function --corner tt`, the main job:
 the whole circuit on transistors, calibrated and converting codes with major carries in both ranges.
-The full sign-off is `signoff run signoff/tinfoil_steer.toml`, which CI (.ci/run) runs after the
-two commands above. Every row that is not met yet, and every part of the specification not built
-yet, is listed with its reason in signoff/pending, which CI prints.
+The full sign-off is `signoff run signoff/tinfoil_steer.toml` and `signoff run
+signoff/ts_unary_array.toml`, which CI (.ci/run) runs after the two commands above. Every row that
+is not met yet, and every part of the specification not built yet, is listed with its reason in
+signoff/pending, which CI prints.
+
+The steps can also be run one by one. `make setup` runs the first two below and the sign-off runs
+the flow, while the calibration table and the crossings stay outside CI.
+
+| command | what it does |
+| --- | --- |
+| `make layout` | draws the unary array with Magic into build/layout and writes its LVS schematic |
+| `make extracted` | extracts the array and merges its parallel devices into build/extracted |
+| `make layout-plot` | writes doc/ts_unary_array.png from the GDS |
+| `make calibration-effect` | the calibration table above, about 24 ramps (`JOBS=8` to run eight at once) |
+| `make crossings` | every short bench at the ten crossings above |
+| `make flow` | the calibration logic through the stock OpenROAD flow |
 
 | folder | contents |
 | --- | --- |
 | xschem/ | leaf cells, one a file |
 | spice/ | ts_unary_array, ts_core and tinfoil_steer |
-| rtl/, synth/ | ts_cal_logic and its synthesis to sky130_fd_sc_hd |
-| benches/ | ngspice decks and the linearity command bench |
-| python/ | measurement code (ts_measure) and the logic netlist writer |
-| tests/ | unit tests, logic testbenches, planted faults |
-| signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | design review and design notes |
+| layout/ | the array's Magic script and its plot script |
+| rtl/, synth/ | ts_cal_logic, its synthesis to sky130_fd_sc_hd, its d_cosim netlist and its flow |
+| benches/ | ngspice decks, the linearity command bench and the crossings configuration |
+| python/ | measurement code (ts_measure), the calibration table, the extraction merge and the logic netlist writer |
+| tests/ | unit tests, logic testbenches, calibration patches and planted faults |
+| signoff/ | sign-off configurations, the copies of the locked limits, the pending list |
+| doc/ | design review, the array's layout and design notes |
