@@ -60,10 +60,10 @@ to a later step of the design is named as such.
    * - R6
      - high
      - About 1700 MOS and a ramp simulated twice put CI near two hours.
-     - At most 1200 MOS, drivers at most 20 MOS, t_now taken from the unary drivers, and one
-       linearity bench for the transistor ramp and the model.
-     - The README gives the MOS count, the CPU time of one linearity run at tt and at ss_hot, and
-       the DNL with reltol ten times tighter at each corner.
+     - About 1450 MOS at most with the array extracted, drivers at most 24 MOS, t_now taken from
+       the unary drivers, and one linearity bench for the transistor ramp and the model.
+     - The README gives the MOS count, the CPU time of one linearity run at tt, and the DNL with
+       reltol ten times tighter at each corner.
    * - R7
      - medium
      - hd cells at 1.6 V are slower cold than hot, so drivers sized at ss_hot miss at ss_cold.

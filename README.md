@@ -220,7 +220,11 @@ decoder, 98 device instances in the extracted unary array, 30 in the binary cell
 buffers, 40 in the detector and 15 in ts_bias. Magic extracts 454 devices from the array (224 unit
 sources, 76 dummies whose terminals are all on vdda, and the cascodes, switches and calibration
 devices), and python/merge_parallel.py merges the parallel ones into 98 instances with m and mult
-equal to their count and drops the dummies.
+equal to their count and drops the dummies. The plan allows about 1450 MOS with the array
+extracted. The array's schematic has the same 98 instances, so the circuit with it would also count
+1427, above the 1200 that the plan gives the schematic, but no bench simulates that netlist any more.
+The logic grew from 566 to 684 MOS with the restart limit and the step table, and each driver from
+20 to 24 MOS with its static output.
 
 The linearity bench runs the logic as its gates in Icarus through d_cosim, behind an hd inverter
 on every port, which leaves 833 MOS. One linearity run (257 updates at full rate, 2 mA range, tt)
@@ -228,6 +232,25 @@ takes 3.5 CPU minutes (run G: `time signoff sim signoff/tinfoil_steer.toml linea
 --at range_ma=2 --samples 0 -j 1` at commit e8a0386, 208 s user and 2 s system, on a machine busy
 with run F). With the logic on transistors the same run took 9.9 CPU minutes in the first circuit.
 Run F took 35.5 minutes and 196.3 CPU minutes (194.8 user, 1.5 system).
+
+The rows run at ngspice's default tolerances. Run I repeats the nominal linearity runs with reltol
+ten times tighter (`TS_LINEARITY_OPTIONS=reltol=1e-4 signoff sim signoff/tinfoil_steer.toml
+linearity --samples 0 -j 8` at commit ffc4dee, the circuit of run F, 72 CPU minutes for the eight
+runs):
+
+| corner | DNL 1 mA, run F | DNL 1 mA, run I | DNL 2 mA, run F | DNL 2 mA, run I |
+| --- | --- | --- | --- | --- |
+| tt | 0.059 LSB | 0.063 LSB | 0.065 LSB | 0.059 LSB |
+| ss_cold | 0.123 LSB | 0.089 LSB | 0.118 LSB | 0.090 LSB |
+| ss_hot | 0.055 LSB | 0.060 LSB | 0.062 LSB | 0.071 LSB |
+| ff_cold | 0.076 LSB | 0.069 LSB | 0.090 LSB | 0.072 LSB |
+
+The largest change is 0.034 LSB (ss_cold, 1 mA), small against the 0.5 LSB limit but larger than a
+step unit of the calibration, which is why the calibration table is made at the tighter tolerance.
+The bench also prints the DNL of the values settled at the end of each update, which no row judges.
+It reads 0.17 to 0.24 LSB in the 1 mA range and 0.05 to 0.14 LSB in the 2 mA range in run I, and
+its cause has not been analysed yet. The rows judge the mean over each update, which is the charge
+that each sample delivers.
 
 ## Using it
 
