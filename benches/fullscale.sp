@@ -3,7 +3,8 @@
 .include $ROOT/spice/ts_unary_array.spice
 .include $ROOT/spice/ts_core.spice
 .include $ROOT/spice/tinfoil_steer.spice
-.include $ROOT/build/logic/ts_cal_logic.spice
+* the logic as its gates in Icarus (make logic-cosim), which hold the class through both ranges
+.include $ROOT/build/logic/ts_cal_logic_cosim.spice
 
 Xh nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 outp outn cal_done class0 class1 class_flag vdda vddd ts_harness
 + vdd={vdd} range_ma=2 trange=580n
@@ -27,9 +28,11 @@ Vd6 nd6 0 PWL(0 0 477.45n 0 477.55n {vdd} 527.45n {vdd} 527.55n 0 877.45n 0 877.
 Vd7 nd7 0 PWL(0 0 477.45n 0 477.55n {vdd} 527.45n {vdd} 527.55n 0 877.45n 0 877.55n {vdd} 
 + 927.45n {vdd} 927.55n 0)
 
-.save v(outp) v(outn) v(vdda) v(xh.xdut.xcore.xarray.xcell0_ns) v(xh.xdut.xcore.xarray.xcell0_nc) v(xh.xdut.xcore.xarray.xcell1_ns) v(xh.xdut.xcore.xarray.xcell1_nc) v(xh.xdut.xcore.xarray.xcell2_ns) v(xh.xdut.xcore.xarray.xcell2_nc) v(xh.xdut.xcore.xarray.xcell3_ns) v(xh.xdut.xcore.xarray.xcell3_nc) v(xh.xdut.xcore.xarray.xcell4_ns) v(xh.xdut.xcore.xarray.xcell4_nc) v(xh.xdut.xcore.xarray.xcell5_ns) v(xh.xdut.xcore.xarray.xcell5_nc) v(xh.xdut.xcore.xarray.xcell6_ns) v(xh.xdut.xcore.xarray.xcell6_nc) v(xh.xdut.xcore.xbin0.ns) v(xh.xdut.xcore.xbin0.nc) v(xh.xdut.xcore.xbin1.ns) v(xh.xdut.xcore.xbin1.nc) v(xh.xdut.xcore.xbin2.ns) v(xh.xdut.xcore.xbin2.nc) v(xh.xdut.xcore.xbin3.ns) v(xh.xdut.xcore.xbin3.nc) v(xh.xdut.xcore.xbin4.ns) v(xh.xdut.xcore.xbin4.nc) @m.xh.xdut.xcore.xbin0.xmsrc.msky130_fd_pr__pfet_01v8[vdsat] @m.xh.xdut.xcore.xbin0.xmcas.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xh.xdut.xcore.xbin1.xmsrc.msky130_fd_pr__pfet_01v8[vdsat] @m.xh.xdut.xcore.xbin1.xmcas.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xh.xdut.xcore.xbin2.xmsrc.msky130_fd_pr__pfet_01v8[vdsat] @m.xh.xdut.xcore.xbin2.xmcas.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xh.xdut.xcore.xbin3.xmsrc.msky130_fd_pr__pfet_01v8[vdsat] @m.xh.xdut.xcore.xbin3.xmcas.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xh.xdut.xcore.xbin4.xmsrc.msky130_fd_pr__pfet_01v8[vdsat] @m.xh.xdut.xcore.xbin4.xmcas.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save v(outp) v(outn) v(cal_done) v(xh.half) v(vdda) v(xh.xdut.xcore.xarray.xcell0_ns) v(xh.xdut.xcore.xarray.xcell0_nc) v(xh.xdut.xcore.xarray.xcell1_ns) v(xh.xdut.xcore.xarray.xcell1_nc) v(xh.xdut.xcore.xarray.xcell2_ns) v(xh.xdut.xcore.xarray.xcell2_nc) v(xh.xdut.xcore.xarray.xcell3_ns) v(xh.xdut.xcore.xarray.xcell3_nc) v(xh.xdut.xcore.xarray.xcell4_ns) v(xh.xdut.xcore.xarray.xcell4_nc) v(xh.xdut.xcore.xarray.xcell5_ns) v(xh.xdut.xcore.xarray.xcell5_nc) v(xh.xdut.xcore.xarray.xcell6_ns) v(xh.xdut.xcore.xarray.xcell6_nc) v(xh.xdut.xcore.xbin0.ns) v(xh.xdut.xcore.xbin0.nc) v(xh.xdut.xcore.xbin1.ns) v(xh.xdut.xcore.xbin1.nc) v(xh.xdut.xcore.xbin2.ns) v(xh.xdut.xcore.xbin2.nc) v(xh.xdut.xcore.xbin3.ns) v(xh.xdut.xcore.xbin3.nc) v(xh.xdut.xcore.xbin4.ns) v(xh.xdut.xcore.xbin4.nc) @m.xh.xdut.xcore.xbin0.xmsrc.msky130_fd_pr__pfet_01v8[vdsat] @m.xh.xdut.xcore.xbin0.xmcas.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xh.xdut.xcore.xbin1.xmsrc.msky130_fd_pr__pfet_01v8[vdsat] @m.xh.xdut.xcore.xbin1.xmcas.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xh.xdut.xcore.xbin2.xmsrc.msky130_fd_pr__pfet_01v8[vdsat] @m.xh.xdut.xcore.xbin2.xmcas.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xh.xdut.xcore.xbin3.xmsrc.msky130_fd_pr__pfet_01v8[vdsat] @m.xh.xdut.xcore.xbin3.xmcas.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xh.xdut.xcore.xbin4.xmsrc.msky130_fd_pr__pfet_01v8[vdsat] @m.xh.xdut.xcore.xbin4.xmcas.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .control
 set num_threads=1
+* ngspice drops trtol from 7 to 1 for the whole circuit once it holds an XSPICE device.
+set xtrtol=7
 option method=gear klu
 tran 100p 980n 0 500p uic
 let vdiff = v(outp) - v(outn)
@@ -93,5 +96,8 @@ let src_b4_v = (v(vdda) - v(xh.xdut.xcore.xbin4.ns) - abs(@m.xh.xdut.xcore.xbin4
 meas tran src_b4_mv find src_b4_v at=525n
 let cas_b4_v = (v(xh.xdut.xcore.xbin4.ns) - v(xh.xdut.xcore.xbin4.nc) - abs(@m.xh.xdut.xcore.xbin4.xmcas.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
 meas tran cas_b4_mv find cas_b4_v at=525n
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(cal_done) v(xh.half)
 .endc
 .end

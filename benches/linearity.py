@@ -24,15 +24,12 @@ HD_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LEVELS = ("spice/ts_unary_array.spice", "spice/ts_core.spice", "spice/tinfoil_steer.spice")
 
 # The calibration logic runs as its gates in Icarus behind an hd inverter on every port (make
-# logic-cosim), so a ramp keeps only those inverters of it on transistors. The other decks
-# simulate the whole logic on transistors.
+# logic-cosim), so a ramp keeps only those inverters of it on transistors. The step and fullscale
+# decks do the same, and the function, power and slowramp decks keep the logic on transistors.
 LOGIC = ROOT / "build/logic/ts_cal_logic.spice"
 LOGIC_COSIM = ROOT / "build/logic/ts_cal_logic_cosim.spice"
 LOGIC_VVP = LOGIC_COSIM.with_suffix(".vvp")
 
-# d_cosim reports its faults as warnings, or stops the logic without any message that says Error
-COSIM_FAULTS = re.compile(r"co-simulator|d_cosim failed|Icarus shim|Cannot open|Unable to open|"
-                          r"no entry function|in the past|impossible delay|behind vtime", re.IGNORECASE)
 
 
 def ramp_codes():
@@ -147,7 +144,7 @@ def main():
     if calibrated == 0:
         print("linearity: calibration did not finish before the first code", file=sys.stderr)
         return 1
-    if (result.returncode != 0 or "Error" in text or COSIM_FAULTS.search(text) or not wave.exists()
+    if (result.returncode != 0 or "Error" in text or ts_measure.COSIM_FAULTS.search(text) or not wave.exists()
             or calibrated != 1 or len(printed) != 3):
         print(f"linearity: ngspice failed, see {run / 'run.log'}", file=sys.stderr)
         return 1

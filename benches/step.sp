@@ -12,7 +12,9 @@
 .include $ROOT/spice/ts_unary_array.spice
 .include $ROOT/spice/ts_core.spice
 .include $ROOT/spice/tinfoil_steer.spice
-.include $ROOT/build/logic/ts_cal_logic.spice
+* The logic runs as its gates in Icarus (make logic-cosim), because its calibration count would
+* cost more than the steps. The pulse drivers latch its outputs at the clock edge.
+.include $ROOT/build/logic/ts_cal_logic_cosim.spice
 
 Xh nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 outp outn cal_done class0 class1 class_flag vdda vddd ts_harness
 + vdd={vdd} range_ma=2
@@ -28,13 +30,15 @@ Vd5 nd5 0 PWL(0 0 497.45n 0 497.55n {vdd} 517.45n {vdd} 517.55n 0)
 Vd6 nd6 0 PWL(0 0 497.45n 0 497.55n {vdd} 517.45n {vdd} 517.55n 0)
 Vd7 nd7 0 PWL(0 0 497.45n 0 497.55n {vdd} 517.45n {vdd} 517.55n 0)
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(cal_done) v(xh.half)
 .control
 set num_threads=1
+* ngspice drops trtol from 7 to 1 for the whole circuit once it holds an XSPICE device.
+set xtrtol=7
 option method=gear klu
 tran 50p 540n 467n 100p uic
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(outp) v(outn)
+wrdata wave.txt v(outp) v(outn) v(cal_done) v(xh.half)
 .endc
 .end

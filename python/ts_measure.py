@@ -6,6 +6,7 @@ import csv
 import io
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 
@@ -377,6 +378,47 @@ def measure_function(t, vdiff, start, codes=FUNCTION_SEQUENCE, hold=2 * UPDATE_N
     return Function(codes, settled, error, lsb)
 
 
+# Run checks
+
+# d_cosim reports its faults as warnings, or stops the logic without any message that says Error
+COSIM_FAULTS = re.compile(r"co-simulator|d_cosim failed|Icarus shim|Cannot open|Unable to open|"
+                          r"no entry function|in the past|impossible delay|behind vtime", re.IGNORECASE)
+
+
+def check_cosim_log(path):
+    """Refuse a run whose ngspice log shows a fault of the cosimulated logic."""
+    try:
+        with open(path, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror or error}") from None
+    found = COSIM_FAULTS.search(text)
+    if found:
+        line = text[text.rfind("\n", 0, found.start()) + 1:].splitlines()[0].strip()
+        raise MeasureError(f"{path} shows a fault of the cosimulated logic: {line}")
+
+
+def calibrated_from(t, cal_done, half):
+    """Time at which cal_done last rises above half and stays there to the end."""
+    t = np.asarray(t, dtype=float)
+    high = np.asarray(cal_done, dtype=float) > np.asarray(half, dtype=float)
+    if not high[-1]:
+        raise MeasureError("cal_done is low at the end of the run")
+    low = np.flatnonzero(~high)
+    if low.size == 0:
+        return float(t[0])
+    k = low[-1]
+    level = cal_done - half
+    return float(t[k] + level[k] / (level[k] - level[k + 1]) * (t[k + 1] - t[k]))
+
+
+def check_calibrated(t, cal_done, half, by):
+    done = calibrated_from(t, cal_done, half)
+    if done > by:
+        raise MeasureError(f"cal_done rises at {done * 1e9:.4g} ns, after {by * 1e9:.4g} ns")
+    return done
+
+
 # Command line
 
 def _run_path(path):
@@ -410,10 +452,25 @@ def _linearity(args):
     return result.figures()
 
 
+def _run_checks(args, wave):
+    if args.log:
+        check_cosim_log(_run_path(args.log))
+    if args.cal_done:
+        # the wave may start after cal_done, so it must be high from its first point on
+        by = wave["time"][0] if args.cal_done_ns is None else args.cal_done_ns * 1e-9
+        return check_calibrated(wave["time"], wave[args.cal_done], wave[args.half], by)
+    return None
+
+
+def _check_columns(args):
+    return [args.cal_done, args.half] if args.cal_done else []
+
+
 def _step(args):
     explicit = bool(args.rise_ns or args.fall_ns)
-    columns = [args.outp, args.outn] + ([] if explicit else [args.clk])
+    columns = [args.outp, args.outn] + ([] if explicit else [args.clk]) + _check_columns(args)
     wave = read_wave(_run_path(args.wave), columns)
+    _run_checks(args, wave)
     vdiff = _differential(wave, args)
     if explicit:
         rises = [edge * 1e-9 for edge in args.rise_ns or []]
@@ -425,6 +482,14 @@ def _step(args):
     lsb = None if args.lsb_mv is None else args.lsb_mv * 1e-3
     final = None if args.final_ns is None else tuple(offset * 1e-9 for offset in args.final_ns)
     return measure_steps(wave["time"], vdiff, rises, falls, hold, lsb, final).figures()
+
+
+def _calibrated(args):
+    if not args.cal_done:
+        raise MeasureError("calibrated needs --cal-done")
+    wave = read_wave(_run_path(args.wave), _check_columns(args))
+    done = _run_checks(args, wave)
+    return [("cal_done_ns", done * 1e9)]
 
 
 def _function(args):
@@ -450,6 +515,13 @@ def _parser():
     common.add_argument("--outp", default="v(outp)", help="positive output column")
     common.add_argument("--outn", default="v(outn)", help="negative output column")
 
+    checks = argparse.ArgumentParser(add_help=False)
+    checks.add_argument("--log", help="ngspice log to search for faults of the cosimulated logic")
+    checks.add_argument("--cal-done", help="cal_done column, which must be high from --cal-done-ns to the end")
+    checks.add_argument("--half", default="v(xh.half)", help="column at half the supply")
+    checks.add_argument("--cal-done-ns", type=float,
+                        help="latest time for cal_done to rise (default: the wave's first point)")
+
     linearity = commands.add_parser("linearity", parents=[common], help="DNL and INL from a full-rate ramp")
     linearity.add_argument("--q", required=True, help="LSB driver output column")
     linearity.add_argument("--qb", required=True, help="LSB driver complementary output column")
@@ -460,7 +532,7 @@ def _parser():
     linearity.add_argument("--csv", help="per-code table")
     linearity.set_defaults(run=_linearity)
 
-    step = commands.add_parser("step", parents=[common], help="settling of full-scale steps")
+    step = commands.add_parser("step", parents=[common, checks], help="settling of full-scale steps")
     step.add_argument("--clk", default="v(clk)", help="clock column, read when no edges are given")
     step.add_argument("--vdd", type=float, help="clock threshold is vdd/2 (default: the clock's mid-swing)")
     step.add_argument("--rise-ns", type=float, action="append", help="clock edge of a rising step (repeat for more)")
@@ -470,6 +542,10 @@ def _parser():
     step.add_argument("--final-ns", type=float, nargs=2, metavar=("START", "END"),
                       help="window of the settled value, after each edge (default: the last fifth of the hold)")
     step.set_defaults(run=_step)
+
+    calibrated = commands.add_parser("calibrated", parents=[common, checks],
+                                     help="time at which cal_done rose, and the run checks")
+    calibrated.set_defaults(run=_calibrated)
 
     function = commands.add_parser("function", parents=[common], help="settled error of held codes")
     function.add_argument("--start-ns", type=float, required=True, help="start of the first hold")

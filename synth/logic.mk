@@ -48,7 +48,7 @@ logic-gates: build/logic/ts_cal_logic_gates.v tests/logic/tb_ts_cal_logic.sv tes
 	done
 
 # The same gates for ngspice's d_cosim, behind hd inverters that give the analog nets real loads
-# and drivers. The linearity bench runs the logic this way, every other deck on transistors.
+# and drivers. The linearity, step and fullscale benches run the logic this way, the others on transistors.
 LOGIC_COSIM := build/logic/ts_cal_logic_cosim
 
 logic-cosim: $(LOGIC_COSIM).spice $(LOGIC_COSIM).vvp

@@ -355,6 +355,65 @@ def test_settled_value_window_is_checked(tmp_path, capsys):
 
 
 
+
+# Run checks
+
+def calibration_wave(tmp_path, rise_ns, end_ns=20.0):
+    t = np.linspace(0, end_ns * NS, 401)
+    cal_done = VDD / (1 + np.exp(-(t - rise_ns * NS) / (50 * PS)))
+    vdiff = np.zeros_like(t)
+    return write_wave(tmp_path / "wave.txt", t, {**output_columns(vdiff), "v(cal_done)": cal_done,
+                                                 "v(xh.half)": np.full_like(t, VDD / 2)})
+
+
+def test_calibrated_reports_when_cal_done_rose(tmp_path, capsys):
+    wave = calibration_wave(tmp_path, 7.0)
+    assert tm.main(["calibrated", "--wave", str(wave), "--cal-done", "v(cal_done)", "--cal-done-ns", "8"]) == 0
+    assert figures(capsys.readouterr().out)["cal_done_ns"] == pytest.approx(7.0, abs=0.01)
+    # too late for the first code, and the default bound is the wave's first point
+    assert tm.main(["calibrated", "--wave", str(wave), "--cal-done", "v(cal_done)", "--cal-done-ns", "6"]) == 2
+    assert tm.main(["calibrated", "--wave", str(wave), "--cal-done", "v(cal_done)"]) == 2
+    # the half-supply column read as cal_done and the other way round
+    assert tm.main(["calibrated", "--wave", str(wave), "--cal-done", "v(xh.half)", "--half", "v(cal_done)",
+                    "--cal-done-ns", "8"]) == 2
+    assert " = " not in capsys.readouterr().out
+
+
+def test_cal_done_that_falls_again_is_refused(tmp_path):
+    t = np.linspace(0, 20 * NS, 401)
+    cal_done = np.where((t > 5 * NS) & (t < 12 * NS), VDD, 0.0)
+    with pytest.raises(tm.MeasureError):
+        tm.check_calibrated(t, cal_done, np.full_like(t, VDD / 2), 15 * NS)
+    # high again before the end: the last rise counts
+    cal_done = np.where(t > 5 * NS, VDD, 0.0) - np.where((t > 9 * NS) & (t < 10 * NS), VDD, 0.0)
+    assert tm.check_calibrated(t, cal_done, np.full_like(t, VDD / 2), 15 * NS) == pytest.approx(10 * NS, abs=0.06 * NS)
+
+
+@pytest.mark.parametrize("fault", ["Warning: d_cosim failed to load the vvp file",
+                                   "Error: Icarus shim: Cannot open /nokit/ts_cal_logic_cosim.vvp",
+                                   "event at 1.2e-07 is in the past"])
+def test_cosim_fault_in_the_log_fails_the_step(tmp_path, capsys, fault):
+    t, vdiff, clock, edges = first_order_steps("rise first", 0.25 * NS, 0.4 * NS)
+    columns = {**output_columns(vdiff), "v(cal_done)": np.full_like(t, VDD), "v(xh.half)": np.full_like(t, VDD / 2)}
+    wave = write_wave(tmp_path / "wave.txt", t, columns)
+    log = tmp_path / "run.log"
+    command = ["step", "--wave", str(wave), "--rise-ns", "10", "--fall-ns", "50", "--log", str(log),
+               "--cal-done", "v(cal_done)"]
+    log.write_text("Circuit: step\nNote: d_cosim loaded\n")
+    assert tm.main(command) == 0
+    assert figures(capsys.readouterr().out)["settle_ns"] == pytest.approx(analytic_settle(0.4 * NS) / NS, abs=0.003)
+    log.write_text(f"Circuit: step\n{fault}\n")
+    assert tm.main(command) == 2
+    log.unlink()
+    assert tm.main(command) == 2
+    # cal_done low through the steps
+    columns["v(cal_done)"] = np.zeros_like(t)
+    write_wave(tmp_path / "wave.txt", t, columns)
+    log.write_text("Circuit: step\n")
+    assert tm.main(command) == 2
+    assert " = " not in capsys.readouterr().out
+
+
 # Function
 
 def test_function_finds_the_planted_error(tmp_path, capsys):
