@@ -163,8 +163,8 @@ say extracted, 2 mA range and nominal devices unless named.
      - high
      - One linearity run took 9.9 CPU minutes, and CI 265 CPU minutes on two cores, against a
        120 minute stop.
-     - The linearity bench runs the logic through d_cosim with hd cells at its boundary, every
-       bench starts its codes right after cal_done, the drawn array is simulated with its
+     - The linearity, step and fullscale benches run the logic through d_cosim with hd cells at
+       its boundary, every bench starts its codes right after cal_done, the drawn array is simulated with its
        parallel devices merged, and the function fault runs at tt only.
      - CPU minutes of CI in every landing's note.
    * - F5

@@ -19,7 +19,7 @@ the process detector and the current cells).
 
 ## Results
 
-Every figure in this table comes from run F, `.ci/run` on a clean clone of commit e8a0386 on
+Every figure in this table comes from run J, `.ci/run` on a clean clone of commit d923fb3 on
 2026-12-23 (8 cores). The unary array is simulated from its extracted layout (capacitance only,
 parallel devices merged), and every other block from its schematic: the leaf netlists from xschem
 and the synthesised logic as hd cells, in ngspice 45 with the sky130A models. Corners: tt (1.8 V,
@@ -31,7 +31,7 @@ fixed-seed samples at tt.
 | dnl, both ranges, nominal devices | at most 0.5 LSB | 0.123 LSB | ss_cold, 1 mA | met |
 | dnl_mismatch | at most 0.5 LSB | 0.251 LSB | tt, 1 mA, sample 9 | met |
 | inl_mismatch | at most 1.0 LSB | 0.355 LSB | tt, 1 mA, sample 10 | met |
-| settle, full-scale step, 2 mA | at most 4.0 ns | 1.836 ns | ss_hot | met |
+| settle, full-scale step, 2 mA | at most 4.0 ns | 1.843 ns | ss_hot | met |
 | range_ratio | 1.96 to 2.04 | 1.987 to 1.991 | ss_cold to ff_cold | met |
 | power, 10 MHz tone, 2 mA | at most 10 mW | 5.92 mW | tt | met |
 | function_typical, both ranges | at most 0.25 LSB | 0.049 LSB | tt, 2 mA | met |
@@ -47,7 +47,7 @@ fixed-seed samples at tt.
 | logic_route | 0 violations | 0 | stock OpenROAD flow | met |
 | logic_setup_slack | at least 0 ns | +0.261 ns | flow's slow and fast corners | met |
 | logic_hold_slack | at least 0 ns | +0.143 ns | flow's slow and fast corners | met |
-| feedthrough (project row) | at most 0.25 LSB | 0.063 LSB | tt | met |
+| feedthrough (project row) | at most 0.25 LSB | 0.066 LSB | ff_cold | met |
 | detector_margin (project row) | at least 8 % | 12.7 % | tt | met |
 | detector_margin_typical_range (project row) | at least 8 % | 9.87 % | tt, 85 C, 1.9 V | met |
 | detector_class_typical_range (project row) | within 0.5 | 0 | tt, -40 and 85 C, 1.7 and 1.9 V | met |
@@ -58,23 +58,23 @@ fixed-seed samples at tt.
 
 The verdict of signoff/tinfoil_steer.toml is SIGNOFF OPEN, with only the model's two rows open.
 signoff/ts_unary_array.toml gives SIGNOFF PASS: DRC clean in the KLayout deck and in Magic, LVS
-match, 11,444 um², and its settle row at 1.616 ns (tt), 1.906 ns (ss_cold and ss_hot) and 1.457 ns
-(ff_cold). That is the same step deck as in the whole configuration, which reads 0.05 to 0.09 ns
-less. The two configurations assemble the deck's cells in a different order, and the difference
+match, 11,444 um², and its settle row at 1.640 ns (tt), 1.901 ns (ss_cold), 1.915 ns (ss_hot) and
+1.469 ns (ff_cold). That is the same step deck as in the whole configuration, which reads 0.04 to
+0.07 ns less. The two configurations assemble the deck's cells in a different order, and the difference
 between them has not been traced.
 
 The figures by corner, from the same run:
 
 | corner | DNL 1 mA | DNL 2 mA | settle | feedthrough | loop margin | detector margin |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.059 LSB | 0.065 LSB | 1.568 ns | 0.063 LSB | 58.2 deg | 12.7 % |
-| ss_cold | 0.123 LSB | 0.118 LSB | 1.817 ns | 0.051 LSB | 58.9 deg | 29.4 % |
-| ss_hot | 0.055 LSB | 0.062 LSB | 1.836 ns | 0.047 LSB | 62.8 deg | 24.7 % |
-| ff_cold | 0.076 LSB | 0.090 LSB | 1.425 ns | 0.062 LSB | 46.5 deg | 13.8 % |
+| tt | 0.059 LSB | 0.065 LSB | 1.582 ns | 0.058 LSB | 58.2 deg | 12.7 % |
+| ss_cold | 0.123 LSB | 0.118 LSB | 1.830 ns | 0.051 LSB | 58.9 deg | 29.4 % |
+| ss_hot | 0.055 LSB | 0.062 LSB | 1.843 ns | 0.048 LSB | 62.8 deg | 24.7 % |
+| ff_cold | 0.076 LSB | 0.090 LSB | 1.426 ns | 0.066 LSB | 46.5 deg | 13.8 % |
 
 The first circuit, with a clocked driver output stage and the array as a schematic with estimated
 wire loads, read settle 3.23 to 3.65 ns and a glitch of 0.5 to 1.3 LSB at every clock edge. The
-static driver output took feedthrough to 0.05 to 0.06 LSB and settle to 1.4 to 1.8 ns
+static driver output took feedthrough to 0.05 to 0.07 LSB and settle to 1.4 to 1.8 ns
 (doc/notes/ts_latch_driver-clocked-output.md).
 
 ## How it works
@@ -140,7 +140,7 @@ two outputs cross low, so a pair is never off at once.
 
 Before cal_done the class reads typical and no calibration current flows. Calibration takes 64
 updates after rst_n and the detector's ref_ok are both high, and at most 191 if c[1:0] moves late
-in the count. In the function and linearity benches of run F cal_done rises 380 to 420 ns after
+in the count. In the function and linearity benches of run J cal_done rises 380 to 420 ns after
 time zero (rst_n is released at 40 ns). Switching in the calibration step at cal_done kicks the gate line vbp, which
 moves the output by about 0.66 LSB and settles with a time constant of about 10 ns, so codes should
 start about 60 ns after cal_done. The benches start them at 477.5 to 480 ns.
@@ -226,19 +226,22 @@ extracted. The array's schematic has the same 98 instances, so the circuit with 
 The logic grew from 566 to 684 MOS with the restart limit and the step table, and each driver from
 20 to 24 MOS with its static output.
 
-The linearity bench runs the logic as its gates in Icarus through d_cosim, behind an hd inverter
-on every port, which leaves 833 MOS. One linearity run (257 updates at full rate, 2 mA range, tt)
+The linearity, step and fullscale benches run the logic as its gates in Icarus through d_cosim,
+behind an hd inverter on every port, which leaves 833 MOS. The function, power and slowramp
+benches keep the logic on transistors. One linearity run (257 updates at full rate, 2 mA range, tt)
 takes 3.5 CPU minutes (run G: `time signoff sim signoff/tinfoil_steer.toml linearity --corner tt
 --at range_ma=2 --samples 0 -j 1` at commit e8a0386, 208 s user and 2 s system, on a machine busy
-with run F). With the logic on transistors the same run took 9.9 CPU minutes in the first circuit.
-Run F took 35.5 minutes and 196.3 CPU minutes (194.8 user, 1.5 system).
+with run F, the clean-clone CI run of that commit). With the logic on transistors the same run took
+9.9 CPU minutes in the first circuit. Run J took 30.5 minutes and 172.8 CPU minutes (171.3 user,
+1.4 system). Two runs of e8a0386, whose step and fullscale benches still had the logic on
+transistors, took 196.3 and 218.2 CPU minutes (doc/notes/ci-cpu-variance.md).
 
 The rows run at ngspice's default tolerances. Run I repeats the nominal linearity runs with reltol
 ten times tighter (`TS_LINEARITY_OPTIONS=reltol=1e-4 signoff sim signoff/tinfoil_steer.toml
-linearity --samples 0 -j 8` at commit ffc4dee, the circuit of run F, 72 CPU minutes for the eight
-runs):
+linearity --samples 0 -j 8` at commit ffc4dee, whose linearity bench and circuit are those of
+run J, 72 CPU minutes for the eight runs):
 
-| corner | DNL 1 mA, run F | DNL 1 mA, run I | DNL 2 mA, run F | DNL 2 mA, run I |
+| corner | DNL 1 mA, run J | DNL 1 mA, run I | DNL 2 mA, run J | DNL 2 mA, run I |
 | --- | --- | --- | --- | --- |
 | tt | 0.059 LSB | 0.063 LSB | 0.065 LSB | 0.059 LSB |
 | ss_cold | 0.123 LSB | 0.089 LSB | 0.118 LSB | 0.090 LSB |
