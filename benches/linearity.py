@@ -31,7 +31,6 @@ LOGIC_COSIM = ROOT / "build/logic/ts_cal_logic_cosim.spice"
 LOGIC_VVP = LOGIC_COSIM.with_suffix(".vvp")
 
 
-
 def ramp_codes():
     # Code 1 is held through calibration, so the step into code 0 already gives
     # the LSB driver a crossing to open the first window, and code 254 after the

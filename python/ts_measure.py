@@ -401,14 +401,14 @@ def check_cosim_log(path):
 def calibrated_from(t, cal_done, half):
     """Time at which cal_done last rises above half and stays there to the end."""
     t = np.asarray(t, dtype=float)
-    high = np.asarray(cal_done, dtype=float) > np.asarray(half, dtype=float)
+    level = np.asarray(cal_done, dtype=float) - np.asarray(half, dtype=float)
+    high = level > 0
     if not high[-1]:
         raise MeasureError("cal_done is low at the end of the run")
     low = np.flatnonzero(~high)
     if low.size == 0:
         return float(t[0])
     k = low[-1]
-    level = cal_done - half
     return float(t[k] + level[k] / (level[k] - level[k + 1]) * (t[k + 1] - t[k]))
 
 
