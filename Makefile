@@ -37,11 +37,11 @@ build/extracted/ts_unary_array.merged.spice: build/layout/ts_unary_array.gds bui
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 # xschem needs its own folder under HOME, and undo in memory when several run at once.
-# A leaf with parameters has a symbol, and xschem writes the parameters only for a
-# subcircuit below a top level, so such a leaf is netlisted under a one-instance top.
+# xschem writes a subcircuit's parameters only below a top level, so a leaf whose symbol's
+# template line holds a parameter beside the name is netlisted under a one-instance top.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D)/wrap $(HOME)/.xschem
-	@if [ -f xschem/$*.sym ]; then \
+	@if grep -s '^template=' xschem/$*.sym | sed 's/^template=//; s/name=[^ "]*//' | grep -q =; then \
 	  printf 'v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\nC {$*.sym} 0 0 0 0 {name=x1}\n' > $(@D)/wrap/$*_top.sch; \
 	  $(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o $(@D)/wrap $(@D)/wrap/$*_top.sch; \
 	  awk '/^\.subckt $* /{keep=1} keep{print} /^\.ends/{keep=0}' $(@D)/wrap/$*_top.spice > $@; \

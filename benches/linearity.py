@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Linearity bench: full-rate ramp on the whole circuit after calibration."""
 
+import csv
 import os
 import re
 import subprocess
@@ -10,6 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 import ts_measure  # noqa: E402
+import ts_model  # noqa: E402
+from calibration_effect import TableError, read_dnl  # noqa: E402
 
 UPDATE_NS = 5.0
 # The first code comes 57 ns after the latest cal_done of the corners (420.4 ns at ss_hot, 395.4
@@ -152,8 +155,36 @@ def main():
 
     # the first window opens at the LSB edge of the first clock edge after the data
     start_ns = FIRST_DATA_NS + 1.0
-    return ts_measure.main(["linearity", "--wave", str(wave), "--q", LSB_Q, "--qb", LSB_QB,
-                            "--start-ns", f"{start_ns}", "--csv", str(run / "codes.csv")])
+    status = ts_measure.main(["linearity", "--wave", str(wave), "--q", LSB_Q, "--qb", LSB_QB,
+                              "--start-ns", f"{start_ns}", "--csv", str(run / "codes.csv")])
+    if status != 0 or os.environ.get("SIGNOFF_SEED"):
+        return status
+    return agreement(run, codes, range_ma)
+
+
+def agreement(run, codes, range_ma):
+    """The model on the same ramp, from block runs at this corner, against the transistors' DNL."""
+    folder = run / "blocks"
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        blocks = ts_model.run_blocks(folder, vdd, range_ma > 1.5)
+        blocks.write(folder / "model.params")
+        table = ts_model.run_model(folder, folder / "model.params", codes, range_ma > 1.5)
+        model = ts_measure.dnl_inl(ts_model.ramp_values(table, codes))
+        transistors = read_dnl(run / "codes.csv")
+    except (ts_model.BlockError, ts_measure.MeasureError, TableError) as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        return 1
+    code, worst = ts_measure.worst_abs(model[1] - transistors)
+    with open(run / "model_codes.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("code", "value_v", "dnl_lsb", "inl_lsb"))
+        for row in zip(range(ts_measure.CODES), ts_model.ramp_values(table, codes), model[1], model[2]):
+            writer.writerow([row[0]] + [f"{value:.9g}" for value in row[1:]])
+    print(f"model_dnl_lsb = {ts_measure.worst_abs(model[1])[1]:.6g}")
+    print(f"model_dnl_error_lsb = {worst:.6g}")
+    print(f"model_dnl_error_code = {code}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -18,6 +18,9 @@ UPDATE_NS = 5.0
 TAIL = 0.2
 FUNCTION_CODES = (0, 255, 31, 32, 127, 128, 223, 224)
 FUNCTION_SEQUENCE = FUNCTION_CODES + FUNCTION_CODES[::-1]
+MEANS_COLUMNS = ("update", "outp", "outn")
+TONE_UPDATES = 4096
+TONE_CYCLES = 205
 
 
 class MeasureError(Exception):
@@ -27,30 +30,13 @@ class MeasureError(Exception):
 # Reading
 
 def read_wave(path, needed_columns=None):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror or error}") from None
-
-    lines = text.splitlines()
-    header = next((n for n, line in enumerate(lines) if line.strip()), None)
-    if header is None:
-        raise MeasureError(f"{path} is empty")
+    lines, header = _read_lines(path)
     names = lines[header].split()
     if names[0].lower() != "time":
         raise MeasureError(f"{path}: the first column is {names[0]!r}, not time "
                            "(write it with wr_singlescale and wr_vecnames set)")
 
-    body = lines[header + 1:]
-    if not any(line.strip() for line in body):
-        raise MeasureError(f"{path} has a header but no data rows")
-    try:
-        data = np.loadtxt(io.StringIO("\n".join(body)), dtype=float, ndmin=2, comments=None)
-    except ValueError:
-        raise MeasureError(_first_bad_row(path, body, len(names), header + 2)) from None
-    if data.shape[1] != len(names):
-        raise MeasureError(f"{path}: rows have {data.shape[1]} fields but the header names {len(names)}")
+    data = _parse_rows(path, lines, header)
     if data.shape[0] < 2:
         raise MeasureError(f"{path} holds a single time point")
 
@@ -70,6 +56,62 @@ def read_wave(path, needed_columns=None):
     if missing:
         raise MeasureError(f"{path} has no column {', '.join(missing)} (it has {' '.join(names)})")
     return {name: data[:, index[name.lower()]].copy() for name in wanted}
+
+
+def read_means(path):
+    """Columns update, outp and outn of a file of per-update mean outputs."""
+    lines, header = _read_lines(path)
+    names = lines[header].split()
+    index = {}
+    for column, name in enumerate(names):
+        index.setdefault(name.lower(), column)
+    missing = [name for name in MEANS_COLUMNS if name not in index]
+    if missing:
+        raise MeasureError(f"{path} has no column {', '.join(missing)} (it has {' '.join(names)})")
+
+    data = _parse_rows(path, lines, header)
+    numbers = [header + 1 + n for n, line in enumerate(lines[header:]) if line.strip()][1:]
+    bad = np.flatnonzero(~np.isfinite(data).all(axis=1))
+    if bad.size:
+        raise MeasureError(f"{path} line {numbers[bad[0]]}: a value is not finite")
+    update = data[:, index["update"]]
+    bad = np.flatnonzero(update != np.round(update))
+    if bad.size:
+        raise MeasureError(f"{path} line {numbers[bad[0]]}: update {update[bad[0]]:.6g} is not a whole number")
+    bad = np.flatnonzero(np.diff(update) != 1)
+    if bad.size:
+        k = bad[0] + 1
+        raise MeasureError(f"{path} line {numbers[k]}: update {update[k]:.0f} follows {update[k - 1]:.0f}, "
+                           "the updates must count up by one")
+    return {name: data[:, index[name]].copy() for name in MEANS_COLUMNS}
+
+
+def _read_lines(path):
+    """Lines of a text file and the index of its header, the first line that is not blank."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror or error}") from None
+    lines = text.splitlines()
+    header = next((n for n, line in enumerate(lines) if line.strip()), None)
+    if header is None:
+        raise MeasureError(f"{path} is empty")
+    return lines, header
+
+
+def _parse_rows(path, lines, header):
+    width = len(lines[header].split())
+    body = lines[header + 1:]
+    if not any(line.strip() for line in body):
+        raise MeasureError(f"{path} has a header but no data rows")
+    try:
+        data = np.loadtxt(io.StringIO("\n".join(body)), dtype=float, ndmin=2, comments=None)
+    except ValueError:
+        raise MeasureError(_first_bad_row(path, body, width, header + 2)) from None
+    if data.shape[1] != width:
+        raise MeasureError(f"{path}: rows have {data.shape[1]} fields but the header names {width}")
+    return data
 
 
 def _first_bad_row(path, body, width, first_line):
@@ -378,6 +420,93 @@ def measure_function(t, vdiff, start, codes=FUNCTION_SEQUENCE, hold=2 * UPDATE_N
     return Function(codes, settled, error, lsb)
 
 
+# Spectrum
+
+@dataclass
+class Spectrum:
+    amplitude: np.ndarray
+    cycles: int
+    spur_bin: int
+    period: float
+
+    @property
+    def frequency(self):
+        return np.arange(len(self.amplitude)) / (2 * (len(self.amplitude) - 1) * self.period)
+
+    @property
+    def sfdr_db(self):
+        return 20 * math.log10(self.amplitude[self.cycles] / self.amplitude[self.spur_bin])
+
+    @property
+    def spur_mhz(self):
+        return self.frequency[self.spur_bin] * 1e-6
+
+    @property
+    def fundamental_mv(self):
+        return self.amplitude[self.cycles] * 1e3
+
+    def figures(self):
+        return [("sfdr_db", self.sfdr_db), ("spur_bin", self.spur_bin), ("spur_mhz", self.spur_mhz),
+                ("fundamental_mv", self.fundamental_mv)]
+
+    def table(self):
+        header = ("bin", "frequency_mhz", "magnitude_dbc")
+        with np.errstate(divide="ignore"):
+            relative = 20 * np.log10(self.amplitude / self.amplitude[self.cycles])
+        return header, zip(range(len(self.amplitude)), self.frequency * 1e-6, relative)
+
+
+def check_tone(updates, cycles):
+    if updates < 16 or updates % 2:
+        raise MeasureError(f"the record must hold an even number of at least 16 updates, not {updates}")
+    if not 0 < cycles < updates // 2:
+        raise MeasureError(f"the tone must have 1 .. {updates // 2 - 1} cycles in {updates} updates, not {cycles}")
+
+
+def amplitude_spectrum(samples):
+    """Amplitude of each bin from DC to half the update rate, so that a sine of amplitude A reads A."""
+    samples = np.asarray(samples, dtype=float)
+    amplitude = np.abs(np.fft.rfft(samples)) * 2 / len(samples)
+    # DC and the half-rate bin have no mirror image in the upper half of the spectrum
+    amplitude[0] /= 2
+    amplitude[-1] /= 2
+    return amplitude
+
+
+def sfdr(samples, cycles, period=UPDATE_NS * 1e-9):
+    """Spur-free dynamic range of a coherent tone of cycles periods over the samples, with no window."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1:
+        raise MeasureError("the samples must be a single record")
+    check_tone(len(samples), cycles)
+    if not np.isfinite(samples).all():
+        raise MeasureError("a sample is not finite")
+    if not period > 0:
+        raise MeasureError(f"the update period must be positive, not {period:.6g} s")
+    amplitude = amplitude_spectrum(samples)
+
+    others = amplitude.copy()
+    others[[0, cycles]] = 0
+    spur_bin = int(np.argmax(others))
+    if not amplitude[cycles] > others[spur_bin]:
+        raise MeasureError(f"the largest bin is {spur_bin}, not the tone at bin {cycles} "
+                           "(wrong stimulus, or wrong --cycles)")
+    if others[spur_bin] == 0:
+        raise MeasureError("the spectrum has no spur to compare the tone with")
+    return Spectrum(amplitude, cycles, spur_bin, period)
+
+
+def means_record(means, first, updates):
+    """Differential output of the updates numbered first .. first + updates - 1."""
+    update = means["update"]
+    start = int(first - update[0])
+    if start < 0 or start + updates > len(update):
+        raise MeasureError(f"the means hold updates {update[0]:.0f} .. {update[-1]:.0f}, "
+                           f"the record needs {first} .. {first + updates - 1}")
+    chosen = slice(start, start + updates)
+    return means["outp"][chosen] - means["outn"][chosen]
+
+
 # Run checks
 
 # d_cosim reports its faults as warnings, or stops the logic without any message that says Error
@@ -505,6 +634,16 @@ def _function(args):
     return result.figures()
 
 
+def _sfdr(args):
+    check_tone(args.updates, args.cycles)
+    means = read_means(_run_path(args.means))
+    samples = means_record(means, args.first, args.updates)
+    result = sfdr(samples, args.cycles, args.period_ns * 1e-9)
+    if args.csv:
+        _write_csv(args.csv, *result.table())
+    return result.figures()
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="ts_measure", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -554,6 +693,16 @@ def _parser():
     function.add_argument("--period-ns", type=float, default=UPDATE_NS, help="update period")
     function.add_argument("--csv", help="per-hold table")
     function.set_defaults(run=_function)
+
+    spectrum = commands.add_parser("sfdr", help="spur-free dynamic range of a coherent tone")
+    spectrum.add_argument("--means", required=True,
+                          help="per-update mean outputs; a relative path is taken in $SIGNOFF_DIR when that is set")
+    spectrum.add_argument("--first", type=int, default=0, help="update that starts the record")
+    spectrum.add_argument("--updates", type=int, default=TONE_UPDATES, help="updates in the record")
+    spectrum.add_argument("--cycles", type=int, default=TONE_CYCLES, help="tone periods in the record")
+    spectrum.add_argument("--period-ns", type=float, default=UPDATE_NS, help="update period")
+    spectrum.add_argument("--csv", help="per-bin table")
+    spectrum.set_defaults(run=_sfdr)
     return parser
 
 

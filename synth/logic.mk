@@ -16,11 +16,16 @@ build/logic/ts_cal_logic.spice: rtl/ts_cal_logic.sv synth/ts_cal_logic.ys python
 	$(PYTHON) python/logic_netlist.py build/logic/ts_cal_logic.json $(LOGIC_CELLS) $@ \
 		--top ts_cal_logic --ports "$(LOGIC_PORTS)"
 
+# The logic bench runs the converter model with its own case file for each range.
+LOGIC_CASES := tests/cases/model_logic_low.params tests/cases/model_logic_high.params
+LOGIC_CASE_FLAGS := -Ptb_ts_cal_logic.LowParams='"$(word 1,$(LOGIC_CASES))"' \
+	-Ptb_ts_cal_logic.HighParams='"$(word 2,$(LOGIC_CASES))"'
+
 # Both benches print their figure last. vvp exits 0 even after a failed check, so the
 # grep only tells whether the simulation ran to its end.
-logic-bench: tests/logic/tb_ts_cal_logic.sv rtl/ts_cal_logic.sv
+logic-bench: tests/logic/tb_ts_cal_logic.sv rtl/ts_cal_logic.sv model/ts_dac_model.sv $(LOGIC_CASES)
 	@mkdir -p build/logic
-	iverilog -g2012 -o build/logic/tb_ts_cal_logic.vvp $^
+	iverilog -g2012 $(LOGIC_CASE_FLAGS) -o build/logic/tb_ts_cal_logic.vvp $(filter %.sv,$^)
 	vvp -n build/logic/tb_ts_cal_logic.vvp | tee build/logic/tb_ts_cal_logic.log
 	@grep -q '^failures = [0-9]' build/logic/tb_ts_cal_logic.log
 
@@ -38,14 +43,18 @@ LOGIC_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 build/logic/ts_cal_logic_gates.v: build/logic/ts_cal_logic.spice
 	TMPDIR=/tmp yosys -q -p "read_json build/logic/ts_cal_logic.json; write_verilog -noattr -noexpr $@"
 
-logic-gates: build/logic/ts_cal_logic_gates.v tests/logic/tb_ts_cal_logic.sv tests/logic/tb_ts_cal_logic_reset.sv
-	@for bench in tb_ts_cal_logic tb_ts_cal_logic_reset; do \
-	  iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.01 -DGATE_LEVEL -o build/logic/$${bench}_gates.vvp \
-	    tests/logic/$$bench.sv $< $(LOGIC_MODELS)/primitives.v $(LOGIC_MODELS)/sky130_fd_sc_hd.v \
-	    || exit 1; \
-	  vvp -n build/logic/$${bench}_gates.vvp | tee build/logic/$${bench}_gates.log; \
-	  grep -q '^\(failures\|reset_unknowns\) = 0$$' build/logic/$${bench}_gates.log || exit 1; \
-	done
+LOGIC_GATES := build/logic/ts_cal_logic_gates.v $(LOGIC_MODELS)/primitives.v $(LOGIC_MODELS)/sky130_fd_sc_hd.v
+
+logic-gates: build/logic/ts_cal_logic_gates.v tests/logic/tb_ts_cal_logic.sv tests/logic/tb_ts_cal_logic_reset.sv \
+		model/ts_dac_model.sv $(LOGIC_CASES)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.01 -DGATE_LEVEL $(LOGIC_CASE_FLAGS) \
+		-o build/logic/tb_ts_cal_logic_gates.vvp tests/logic/tb_ts_cal_logic.sv model/ts_dac_model.sv $(LOGIC_GATES)
+	vvp -n build/logic/tb_ts_cal_logic_gates.vvp | tee build/logic/tb_ts_cal_logic_gates.log
+	@grep -q '^failures = 0$$' build/logic/tb_ts_cal_logic_gates.log
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.01 -DGATE_LEVEL \
+		-o build/logic/tb_ts_cal_logic_reset_gates.vvp tests/logic/tb_ts_cal_logic_reset.sv $(LOGIC_GATES)
+	vvp -n build/logic/tb_ts_cal_logic_reset_gates.vvp | tee build/logic/tb_ts_cal_logic_reset_gates.log
+	@grep -q '^reset_unknowns = 0$$' build/logic/tb_ts_cal_logic_reset_gates.log
 
 # The same gates for ngspice's d_cosim, behind hd inverters that give the analog nets real loads
 # and drivers. The linearity, step and fullscale benches run the logic this way, the others on transistors.

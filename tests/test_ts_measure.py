@@ -456,6 +456,123 @@ def test_function_run_as_script_in_run_folder(tmp_path):
     assert found["error_code"] == 223
 
 
+# Spectrum
+
+FULL_MV = 100.0
+BIN_MHZ = 200.0 / 4096
+
+
+def tone(spurs=(), dc=0.0, updates=4096, cycles=205):
+    """A 100 mV differential sine with spurs given as (bin, dBc) pairs."""
+    n = np.arange(updates)
+    vdiff = FULL_MV * 1e-3 * np.sin(2 * math.pi * cycles * n / updates + 0.4) + dc
+    for spur_bin, level in spurs:
+        # a cosine, so a spur at half the update rate keeps its whole amplitude
+        vdiff = vdiff + FULL_MV * 1e-3 * 10 ** (level / 20) * np.cos(2 * math.pi * spur_bin * n / updates)
+    return vdiff
+
+
+def write_means(path, vdiff, start=0, extra=False):
+    columns = {"update": start + np.arange(len(vdiff)), "outn": 0.05 - vdiff / 2, "outp": 0.05 + vdiff / 2}
+    if extra:
+        columns["code"] = np.zeros(len(vdiff))
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(f"{row[0]:d} " + " ".join(f"{value:.9e}" for value in row[1:]) + "\n")
+    return path
+
+
+def test_sfdr_of_a_tone_with_one_spur():
+    found = dict(tm.sfdr(tone([(615, -50.0)]), 205).figures())
+    assert found["sfdr_db"] == pytest.approx(50.0, abs=0.01)
+    assert found["spur_bin"] == 615
+    assert found["spur_mhz"] == pytest.approx(615 * BIN_MHZ, rel=1e-9)
+    assert found["fundamental_mv"] == pytest.approx(FULL_MV, rel=1e-6)
+
+    # twice the spur is 6.02 dB less range
+    doubled = tm.sfdr(tone([(615, -50.0 + 20 * math.log10(2))]), 205)
+    assert doubled.sfdr_db == pytest.approx(43.98, abs=0.01)
+    assert tm.sfdr(tone([(615, -50.0)]), 205, period=10 * NS).spur_mhz == pytest.approx(615 * BIN_MHZ / 2)
+
+
+@pytest.mark.parametrize("below, above", [(-42.0, -55.0), (-55.0, -42.0)])
+def test_sfdr_takes_the_larger_spur_either_side_of_the_tone(below, above):
+    result = tm.sfdr(tone([(100, below), (1000, above)]), 205)
+    assert result.sfdr_db == pytest.approx(42.0, abs=0.01)
+    assert result.spur_bin == (100 if below > above else 1000)
+
+
+def test_spur_at_half_the_update_rate_reads_its_amplitude():
+    result = tm.sfdr(tone([(2048, -40.0), (1000, -60.0)]), 205)
+    assert result.spur_bin == 2048
+    assert result.sfdr_db == pytest.approx(40.0, abs=0.01)
+    assert result.spur_mhz == pytest.approx(100.0)
+
+
+def test_dc_offset_is_not_a_spur():
+    result = tm.sfdr(tone([(615, -50.0)], dc=1.0), 205)
+    assert result.amplitude[0] == pytest.approx(1.0, rel=1e-9)
+    assert result.spur_bin == 615
+    assert result.sfdr_db == pytest.approx(50.0, abs=0.01)
+
+
+def test_tone_that_is_not_the_largest_bin_is_refused():
+    with pytest.raises(tm.MeasureError, match="largest bin is 615"):
+        tm.sfdr(tone([(615, 3.0)]), 205)
+    with pytest.raises(tm.MeasureError, match="largest bin is 205"):
+        tm.sfdr(tone(), 204)
+
+
+@pytest.mark.parametrize("updates, cycles", [(4095, 205), (8, 3), (4096, 0), (4096, 2048)])
+def test_record_and_tone_are_checked(tmp_path, updates, cycles):
+    with pytest.raises(tm.MeasureError):
+        tm.sfdr(tone(updates=updates), cycles)
+    means = write_means(tmp_path / "means.txt", tone())
+    assert tm.main(["sfdr", "--means", str(means), "--updates", str(updates), "--cycles", str(cycles)]) == 2
+
+
+def test_record_starts_at_the_first_update(tmp_path, capsys):
+    vdiff = np.concatenate((np.full(100, 0.2), tone([(615, -50.0)])))
+    means = write_means(tmp_path / "means.txt", vdiff, start=10, extra=True)
+    assert tm.main(["sfdr", "--means", str(means), "--first", "110"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["sfdr_db"] == pytest.approx(50.0, abs=0.01)
+    assert found["spur_bin"] == 615
+
+    # the held prefix read as part of the tone leaks into the lowest bins
+    assert tm.main(["sfdr", "--means", str(means), "--first", "10"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["spur_bin"] == 1
+    assert found["sfdr_db"] < 25
+    assert tm.main(["sfdr", "--means", str(means), "--first", "111"]) == 2
+    assert tm.main(["sfdr", "--means", str(means), "--first", "9"]) == 2
+
+
+def test_sfdr_run_as_script_writes_figures_and_table(tmp_path):
+    write_means(tmp_path / "means.txt", tone([(615, -50.0), (1000, -70.0)]))
+    done = subprocess.run([sys.executable, str(ROOT / "python" / "ts_measure.py"), "sfdr", "--means", "means.txt",
+                           "--csv", "bins.csv"],
+                          capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                          cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    assert [line.split(" = ")[0] for line in done.stdout.splitlines()] == [
+        "sfdr_db", "spur_bin", "spur_mhz", "fundamental_mv"]
+    found = figures(done.stdout)
+    assert found["sfdr_db"] == pytest.approx(50.0, abs=0.01)
+    assert found["spur_bin"] == 615
+    assert found["spur_mhz"] == pytest.approx(30.0293, abs=1e-4)
+    assert found["fundamental_mv"] == pytest.approx(FULL_MV, rel=1e-5)
+
+    with open(tmp_path / "bins.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    assert len(rows) == 2049
+    assert float(rows[205]["magnitude_dbc"]) == pytest.approx(0.0, abs=1e-6)
+    assert float(rows[615]["magnitude_dbc"]) == pytest.approx(-50.0, abs=0.01)
+    assert float(rows[1000]["magnitude_dbc"]) == pytest.approx(-70.0, abs=0.01)
+    assert float(rows[2048]["frequency_mhz"]) == pytest.approx(100.0)
+
+
 # Bad input
 
 GOOD = "time v(outp) v(outn)\n0 0.1 0.0\n1e-9 0.1 0.0\n2e-9 0.1 0.0\n"
@@ -509,3 +626,43 @@ def test_read_wave_matches_columns_without_case(tmp_path):
     wave = tm.read_wave(path, ["v(outn)"])
     assert sorted(wave) == ["time", "v(outn)"]
     assert wave["time"] == pytest.approx([0, 1e-9, 2e-9])
+
+
+def means_text(rows=20):
+    return "update outp outn\n" + "".join(f"{n} 0.05{n % 10} 0.04{n % 10}\n" for n in range(rows))
+
+
+BAD_MEANS = {
+    "empty": ("", "is empty"),
+    "header only": ("update outp outn\n", "no data rows"),
+    "garbled row": (means_text().replace("7 0.057", "7 0.0x7"), "line 9: not a number"),
+    "short row": (means_text().replace("12 0.052 0.042", "12 0.052"), "line 14: 2 fields"),
+    "missing column": (means_text().replace(" outn", " code"), "no column outn"),
+    "not a number": (means_text().replace("15 0.055", "15 nan"), "line 17: a value is not finite"),
+    "skipped update": (means_text().replace("\n5 ", "\n6 ", 1), "line 7: update 6 follows 4"),
+    "too few rows": (means_text(4095), "updates 0 .. 4094"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD_MEANS))
+def test_bad_means_are_refused(case, tmp_path, capsys):
+    text, message = BAD_MEANS[case]
+    path = tmp_path / "means.txt"
+    path.write_text(text)
+    if case != "too few rows":
+        with pytest.raises(tm.MeasureError, match=message):
+            tm.read_means(path)
+    assert tm.main(["sfdr", "--means", str(path)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
+    assert case == "too few rows" or str(path) in captured.err
+
+
+def test_missing_means_file_is_refused(tmp_path, capsys):
+    with pytest.raises(tm.MeasureError, match="cannot read"):
+        tm.read_means(tmp_path / "absent.txt")
+    assert tm.main(["sfdr", "--means", str(tmp_path / "absent.txt")]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "absent.txt" in captured.err

@@ -1,4 +1,4 @@
-// Self-checking testbench of ts_cal_logic
+// Self-checking testbench of ts_cal_logic with the converter model
 `timescale 1ns / 1ps
 
 `ifndef CAL_LOGIC_SOURCE
@@ -6,6 +6,10 @@
 `endif
 
 module tb_ts_cal_logic;
+
+    // converter model cases, one for each range
+    parameter LowParams = "tests/cases/model_logic_low.params";
+    parameter HighParams = "tests/cases/model_logic_high.params";
 
     // cal_done rises on this rising edge after rst_n and ref_ok are both high
     localparam int DoneEdge = 65;
@@ -24,17 +28,24 @@ module tb_ts_cal_logic;
     logic       ref_ok = 1'b0;
     logic [1:0] c = 2'b01;
     logic       range2 = 1'b0;
-    logic [6:0] t_next = '0;
-    logic [6:0] t_now_n = '1;
+    logic [7:0] d = '0;
+    logic [6:0] t_next, t_now_n;
     logic [6:0] pulse_next;
     logic [1:0] class_code;
     logic       cal_done, class_flag, dirp, dirn;
     logic [2:0] step;
+    logic [4:0] setting;
 
     int failures = 0;
     int edges = 0;
 
     ts_cal_logic dut (.*);
+
+    assign setting = {dirp, dirn, step};
+
+    // the logic works with the converter of the selected range
+    assign t_next = range2 ? range_models[1].t_next : range_models[0].t_next;
+    assign t_now_n = range2 ? range_models[1].t_now_n : range_models[0].t_now_n;
 
     always #2.5 clk = ~clk;
     always @(posedge clk) edges++;
@@ -52,6 +63,10 @@ module tb_ts_cal_logic;
             $display("FAIL %s: got %0d, expected %0d", what, got, want);
         end
     endtask
+
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
 
     // step table
     // The six entries are read from the RTL source, so that the bench follows the table when its
@@ -133,6 +148,209 @@ module tb_ts_cal_logic;
         endcase
     endfunction
 
+    // converter model cases
+    // The bench reads the calibration charges from its own case files. Each cal_setting must be
+    // the setting that the step table gives the class in that file's range.
+    string       class_names[3] = '{"slow", "typical", "fast"};
+    string       case_paths[2];
+    integer      case_setting[2][3];
+    real         case_charge[2][3][3];
+    real         case_r_load[2], case_t_update[2];
+    logic [31:0] listed[2] = '{32'b0, 32'b0};
+
+    // case_charge holds the differential charge in the update before the pulse's own, in its
+    // own and in the next one
+    task automatic read_case(input int range_index, input string path);
+        int    file, index, fields;
+        string line, key;
+        real   value;
+        real   plus[3][3], minus[3][3];
+
+        case_paths[range_index] = path;
+        for (int k = 0; k < 3; k++) case_setting[range_index][k] = -1;
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            failures++;
+            $display("FAIL cannot open %s", path);
+            return;
+        end
+
+        while ($fgets(line, file) != 0) begin
+            fields = $sscanf(line, "%s %d %f", key, index, value);
+            if (fields != 3) continue;
+            if (key == "r_load") case_r_load[range_index] = value;
+            if (key == "t_update") case_t_update[range_index] = value;
+            if (index < 0 || index > 2) continue;
+            if (key == "cal_setting") case_setting[range_index][index] = $rtoi(value);
+            for (int part = 0; part < 3; part++) begin
+                if (key == $sformatf("cal_p%0d", part)) plus[index][part] = value;
+                if (key == $sformatf("cal_n%0d", part)) minus[index][part] = value;
+            end
+        end
+        $fclose(file);
+
+        for (int k = 0; k < 3; k++) begin
+            for (int part = 0; part < 3; part++)
+                case_charge[range_index][k][part] = plus[k][part] - minus[k][part];
+            if (case_setting[range_index][k] >= 0 && case_setting[range_index][k] < 32)
+                listed[range_index][case_setting[range_index][k]] = 1'b1;
+        end
+    endtask
+
+    task automatic check_cases();
+        logic [3:0] entry;
+        int         wanted;
+
+        for (int range_index = 0; range_index < 2; range_index++) begin
+            for (int k = 0; k < 3; k++) begin
+                entry = step_table[2 * k + range_index];
+                wanted = {~entry[3] & (entry[2:0] != 3'b000), entry[3] & (entry[2:0] != 3'b000),
+                          entry[2:0]};
+                if (case_setting[range_index][k] != wanted) begin
+                    failures++;
+                    $display("FAIL %s: cal_setting %0d (%s) is %0d, but the step table in %s gives %0d, so the case file must be updated",
+                             case_paths[range_index], k, class_names[k], case_setting[range_index][k],
+                             `CAL_LOGIC_SOURCE, wanted);
+                end
+                for (int other = 0; other < k; other++) begin
+                    if (case_charge[range_index][other][1] == case_charge[range_index][k][1]) begin
+                        failures++;
+                        $display("FAIL %s: %s and %s have the same charge, so a wrong class would go unseen",
+                                 case_paths[range_index], class_names[other], class_names[k]);
+                    end
+                end
+            end
+        end
+    endtask
+
+    // level walk
+    // Martin's prefer-largest rule gives 65 unary levels in which every ordered pair of levels
+    // follows once, holds included.
+    localparam int Levels = 8;
+    localparam int WalkLength = Levels * Levels + 1;
+
+    int walk[WalkLength];
+
+    task automatic build_walk();
+        bit used[Levels][Levels];
+
+        walk[0] = 0;
+        walk[1] = 0;
+        used[0][0] = 1'b1;
+        for (int j = 2; j < WalkLength; j++) begin
+            walk[j] = -1;
+            for (int next_level = Levels - 1; next_level >= 0 && walk[j] < 0; next_level--) begin
+                if (!used[walk[j - 1]][next_level]) walk[j] = next_level;
+            end
+            if (walk[j] < 0) begin
+                failures++;
+                $display("FAIL the level walk ends after %0d levels", j);
+                return;
+            end
+            used[walk[j - 1]][walk[j]] = 1'b1;
+        end
+    endtask
+
+    // converters and landing checks
+    // PARAMS is fixed at elaboration, so each range has its own converter and a pulse-free
+    // reference beside it, all four loading the same codes. The logic's pulses reach only the
+    // converter of the selected range, and only with a step setting that its case lists,
+    // because the model stops the run on any other.
+    logic [1:0] expected_held = 2'b01;
+    int         planned_pulses[4][2];
+    string      phase = "start";
+
+    for (genvar r = 0; r < 2; r++) begin : range_models
+        logic [6:0] pulse, t_next, t_now_n;
+        real        outp, outn, cal_charge, reference_outp, reference_outn;
+        integer     update, cal_cell;
+
+        assign pulse = (range2 == r && listed[r][setting]) ? pulse_next : 7'b0;
+
+        ts_dac_model #(.PARAMS(r ? HighParams : LowParams)) converter (
+            .clk, .d, .pulse_next(pulse), .step, .dirp, .dirn, .c(), .ref_ok(), .t_next, .t_now_n,
+            .outp, .outn, .update, .cal_cell, .cal_charge
+        );
+
+        ts_dac_model #(.PARAMS(r ? HighParams : LowParams)) reference (
+            .clk, .d, .pulse_next(7'b0), .step, .dirp, .dirn, .c(), .ref_ok(), .t_next(),
+            .t_now_n(), .outp(reference_outp), .outn(reference_outn), .update(), .cal_cell(),
+            .cal_charge()
+        );
+
+        // The pulse latched at an edge flows in the update that the edge opens, with the highest
+        // unary cell that turns on. Its class's charge lands in three parts, in the update before,
+        // its own and the next, and every update is checked on cal_cell and cal_charge and on the
+        // output against the reference. The output means are rounded at the level of the outputs,
+        // so the tolerance is relative to that level.
+        real    expected_charge[4];
+        integer expected_cell[4];
+        integer window = 0;
+        int     level = 0;
+
+        initial begin
+            foreach (expected_charge[slot]) begin
+                expected_charge[slot] = 0.0;
+                expected_cell[slot] = -1;
+            end
+        end
+
+        always @(posedge clk) begin : landing
+            int    unary_cell, class_index, closed, slot;
+            real   difference, wanted, tolerance;
+            string where;
+
+            // pulse of this edge
+            unary_cell = -1;
+            if (window > 0 && range2 == r && cal_done === 1'b1 && d[7:5] > level)
+                unary_cell = d[7:5] - 1;
+            if (unary_cell >= 0) begin
+                class_index = class_of(expected_held);
+                expected_cell[window % 4] = unary_cell;
+                expected_charge[(window + 3) % 4] += case_charge[r][class_index][0];
+                expected_charge[window % 4] += case_charge[r][class_index][1];
+                expected_charge[(window + 1) % 4] += case_charge[r][class_index][2];
+                planned_pulses[expected_held][r]++;
+            end
+            if (range2 == r && $countones(pulse_next) > 0 && listed[r][setting] !== 1'b1) begin
+                failures++;
+                $display("FAIL %s at %0t ns: a pulse with step setting %0d, which %s does not list",
+                         phase, $time, setting, case_paths[r]);
+            end
+            closed = window - 1;
+            level = d[7:5];
+            window++;
+
+            // the update that this edge closed
+            #1;
+            if (closed >= 0) begin
+                slot = closed % 4;
+                wanted = case_r_load[r] * expected_charge[slot] / case_t_update[r];
+                difference = (outp - outn) - (reference_outp - reference_outn);
+                tolerance = 1e-12 * (magnitude(outp) + magnitude(outn) + magnitude(wanted));
+                if (update != closed || cal_cell != expected_cell[slot]
+                    || cal_charge != expected_charge[slot]
+                    || magnitude(difference - wanted) > tolerance) begin
+                    where = $sformatf("%s, converter range2=%0d update %0d", phase, r, closed);
+                    check_number({where, " model update"}, update, closed);
+                    check_number({where, " cal_cell"}, cal_cell, expected_cell[slot]);
+                    if (cal_charge != expected_charge[slot]) begin
+                        failures++;
+                        $display("FAIL %s cal_charge: got %.6e C, expected %.6e C", where,
+                                 cal_charge, expected_charge[slot]);
+                    end
+                    if (magnitude(difference - wanted) > tolerance) begin
+                        failures++;
+                        $display("FAIL %s against the reference: got %.9e V, expected %.9e V",
+                                 where, difference, wanted);
+                    end
+                end
+                expected_charge[slot] = 0.0;
+                expected_cell[slot] = -1;
+            end
+        end
+    end
+
     // reset and release
     task automatic cycles(input int count);
         repeat (count) @(negedge clk);
@@ -160,36 +378,54 @@ module tb_ts_cal_logic;
         check({what, " pulse_next"}, pulse_next, 7'b0);
     endtask
 
+    // While the logic counts, d alternates between 0 and codes that turn 1 to 7 unary cells on,
+    // so that any early pulse would land in the converters.
+    task automatic count_code(input string what);
+        phase = {what, " counting"};
+        d = edges % 2 ? {3'(1 + edges / 2 % 7), 5'(edges)} : 8'd0;
+        #0.5;
+        check({what, " pulse_next while counting"}, pulse_next, 7'b0);
+    endtask
+
     // runs until the given edge, checking that cal_done rises on it and not before
     task automatic wait_done(input string what, input int done_edge);
         while (edges < done_edge) begin
             check({what, " cal_done early"}, cal_done, 1'b0);
             check_idle({what, " counting"});
-            t_next = 7'h7f;
-            #0.5;
-            check({what, " pulse_next while counting"}, pulse_next, 7'b0);
-            t_next = '0;
+            count_code(what);
             cycles(1);
         end
         check({what, " cal_done"}, cal_done, 1'b1);
     endtask
 
-    // Walks every pair of thermometer codes and compares pulse_next with the expected one-hot.
-    // t_now_n is low for a cell that is on now.
+    // Runs the level walk through the converters, then a ramp that turns on one cell in every
+    // update, so that the parts of neighbouring pulses share updates. Before each edge pulse_next
+    // must be the expected one-hot, and t_now_n shows the cells that are on now low.
     task automatic check_pulses(input string what, input logic active);
-        logic [6:0] expected;
-        for (int next_level = 0; next_level <= 7; next_level++) begin
-            for (int now_level = 0; now_level <= 7; now_level++) begin
-                t_next = 7'((1 << next_level) - 1);
-                t_now_n = ~7'((1 << now_level) - 1);
-                #0.5;
-                expected = (active && next_level > now_level) ? 7'(1 << (next_level - 1)) : 7'b0;
-                check($sformatf("%s pulse_next %0d->%0d", what, now_level, next_level),
-                      pulse_next, expected);
-            end
+        logic [6:0] expected, now_n, thermometer;
+        int         levels[WalkLength + Levels];
+        int         now_level, next_level;
+
+        phase = what;
+        foreach (walk[j]) levels[j] = walk[j];
+        for (int j = 0; j < Levels; j++) levels[WalkLength + j] = j;
+        d = {3'(levels[0]), 5'b0};
+        cycles(1);
+
+        for (int j = 1; j < WalkLength + Levels; j++) begin
+            now_level = levels[j - 1];
+            next_level = levels[j];
+            d = {3'(next_level), 5'(7 * j)};
+            #0.5;
+            now_n = ~7'((1 << now_level) - 1);
+            check($sformatf("%s t_now_n at level %0d", what, now_level), t_now_n, now_n);
+            thermometer = 7'((1 << next_level) - 1);
+            check($sformatf("%s t_next at level %0d", what, next_level), t_next, thermometer);
+            expected = (active && next_level > now_level) ? 7'(1 << (next_level - 1)) : 7'b0;
+            check($sformatf("%s pulse_next %0d->%0d", what, now_level, next_level),
+                  pulse_next, expected);
+            cycles(1);
         end
-        t_next = '0;
-        t_now_n = '1;
     endtask
 
     // class outputs, then the step entry and the pulses in both ranges
@@ -224,6 +460,7 @@ module tb_ts_cal_logic;
         string what;
         what = $sformatf("class c=%b", c_value);
         hold_reset();
+        expected_held = c_value;
         c = c_value;
         check_idle({what, " in reset"});
         cycles(2);
@@ -244,6 +481,7 @@ module tb_ts_cal_logic;
         string what;
         what = $sformatf("change before edge %0d", change_edge);
         hold_reset();
+        expected_held = latched;
         c = first;
         cycles(3);
         release_reset();
@@ -336,16 +574,14 @@ module tb_ts_cal_logic;
         if (restarts_wanted >= 0) check_number({what, " model restarts"}, restarts, restarts_wanted);
 
         hold_reset();
+        expected_held = held;
         c = plan[0];
         cycles(3);
         release_reset();
         c = plan[1];
         while (!cal_done && edges < MaxEdges) begin
             check_idle({what, " counting"});
-            t_next = 7'h7f;
-            #0.5;
-            check({what, " pulse_next while counting"}, pulse_next, 7'b0);
-            t_next = '0;
+            count_code(what);
             cycles(1);
             c = planned(edges + 1);
         end
@@ -394,6 +630,10 @@ module tb_ts_cal_logic;
 
     initial begin
         read_step_table();
+        read_case(0, LowParams);
+        read_case(1, HighParams);
+        check_cases();
+        build_walk();
 
         // every class
         run_class(2'b01);
@@ -464,6 +704,7 @@ module tb_ts_cal_logic;
         // dropping ref_ok or rst_n returns the outputs to typical at once
         run_class(2'b00);
         ref_ok = 1'b0;
+        expected_held = 2'b11;
         #0.5;
         check_idle("ref_ok low");
         cycles(3);
@@ -473,6 +714,7 @@ module tb_ts_cal_logic;
         check_class("after ref_ok drop", 2'b11);
 
         rst_n = 1'b0;
+        expected_held = 2'b00;
         #0.5;
         check_idle("rst_n low");
         cycles(3);
@@ -488,6 +730,7 @@ module tb_ts_cal_logic;
         plan_from(40, 2'b00);
         plan_from(90, 2'b01);
         hold_reset();
+        expected_held = 2'b11;
         c = plan[0];
         cycles(3);
         release_reset();
@@ -510,6 +753,21 @@ module tb_ts_cal_logic;
         end
         check_number("short reset pulse, cal_done edge", edges, TwoRestartDone);
         check_class("short reset pulse", 2'b11);
+
+        // pulses in every class and range, the last ones checked up to their next update
+        cycles(3);
+        for (int pattern = 0; pattern < 4; pattern++) begin
+            for (int range_index = 0; range_index < 2; range_index++) begin
+                if (planned_pulses[pattern][range_index] == 0) begin
+                    failures++;
+                    $display("FAIL no calibration pulse for c=%b in range2=%0d", 2'(pattern),
+                             range_index);
+                end
+            end
+        end
+        $display("calibration pulses checked: %0d %0d %0d %0d in range2=0, %0d %0d %0d %0d in range2=1 (c=00 01 10 11)",
+                 planned_pulses[0][0], planned_pulses[1][0], planned_pulses[2][0], planned_pulses[3][0],
+                 planned_pulses[0][1], planned_pulses[1][1], planned_pulses[2][1], planned_pulses[3][1]);
 
         $display("failures = %0d", failures);
         $finish;
