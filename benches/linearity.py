@@ -4,6 +4,7 @@
 import csv
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -32,6 +33,19 @@ LEVELS = ("spice/ts_unary_array.spice", "spice/ts_core.spice", "spice/tinfoil_st
 LOGIC = ROOT / "build/logic/ts_cal_logic.spice"
 LOGIC_COSIM = ROOT / "build/logic/ts_cal_logic_cosim.spice"
 LOGIC_VVP = LOGIC_COSIM.with_suffix(".vvp")
+LOCAL_COSIM = "ts_cal_logic_cosim.spice"
+
+
+def local_cosim(run):
+    """The cosimulation netlist and its vvp copied beside the deck, named by a relative path.
+
+    ngspice lowers the case of the path in sim_args, so a tree under a folder with capitals
+    would leave the logic without its vvp.
+    """
+    shutil.copyfile(LOGIC_VVP, run / LOGIC_VVP.name)
+    text = LOGIC_COSIM.read_text()
+    text = text.replace(f'sim_args=["{LOGIC_VVP}"]', f'sim_args=["./{LOGIC_VVP.name}"]')
+    (run / LOCAL_COSIM).write_text(text)
 
 
 def ramp_codes():
@@ -76,12 +90,13 @@ def deck(range_ma, stop_ns):
     # A drawn block comes in $SIGNOFF_NETLIST, so its hand-written level is left out.
     listed = subcircuits(os.environ["SIGNOFF_NETLIST"])
     levels = [ROOT / name for name in LEVELS if Path(name).stem not in listed]
-    includes = "\n".join(f".include {path}" for path in [ROOT / "benches/harness.spice", *levels, LOGIC_COSIM])
+    includes = "\n".join(f".include {path}" for path in [ROOT / "benches/harness.spice", *levels])
     return f"""* linearity ramp, {range_ma} mA range
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {pdk}/{HD_SPICE}
 {includes}
+.include {LOCAL_COSIM}
 
 Xh nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 outp outn cal_done class0 class1 class_flag vdda vddd ts_harness
 + vdd={{vdd}} range_ma={range_ma}
@@ -133,6 +148,7 @@ def main():
     range_ma = float(os.environ.get("SIGNOFF_RANGE_MA", "2"))
     codes = ramp_codes()
     stop_ns = FIRST_DATA_NS + len(codes) * UPDATE_NS
+    local_cosim(run)
     (run / "run.sp").write_text(deck(int(range_ma), stop_ns))
     wave = run / "wave.txt"
     if wave.exists():
