@@ -201,8 +201,12 @@ say extracted, 2 mA range and nominal devices unless named.
      - With the array listed by its layout, a fault in ts_cell_unary reached no deck, and the
        linearity bench defined the array twice.
      - The function fault sits in ts_cell_binary, and the command bench includes only the levels
-       above the listed cells. The model fault belongs to the model.
-     - ``faults`` in CI.
+       above the listed cells. The model fault (binary_source_width_slip) draws the binary cell's
+       unit source 7 um wide instead of 8 um, so the 16-unit cell gives about 14 units. The block
+       runs read the short cells, and the model bench reads sfdr 45.9 to 46.5 dB over the corners
+       and ranges in run L (48 is the limit), while the agreement row sees the same cells in the
+       ramp and cannot catch it.
+     - ``faults`` in CI (four planted faults with the layout fault and the logic fault).
    * - S5
      - medium
      - Without hysteresis or a bound on the restarts, a die at a trip point may never raise
@@ -214,3 +218,39 @@ say extracted, 2 mA range and nominal devices unless named.
        and a step run from 2.5 to 4.0 CPU minutes (doc/notes/digital-restart-limit-hysteresis.md).
      - the logic bench's random-c case (cal_done by edge 191), ``comparator_hysteresis_a`` and
        ``_b`` (project rows), and ``detector_margin`` at every corner.
+
+The model was then built and held to the transistor ramp. These are the faults found on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - M1
+     - high
+     - Built from cells that each moved alone, the model read 0.11 LSB at the major carries
+       against 0.065 LSB on the transistors at tt, 2 mA (model error 0.099 LSB), because a unary
+       cell's lead over the binary cells is about 8 ps shorter in a carry.
+     - The block run measures each unary turn-on as the carry into it, and the unary cell's charge
+       is what the carry adds to the binary cells' own turn-off (doc/notes/model-carry-timing.md).
+     - ``model_dnl_agreement`` at every corner in both ranges.
+   * - M2
+     - high
+     - The operating point of a transient block run could leave a slave latch between its states,
+       or the gate line near the 2 mA level in the 1 mA range, and the pulse's charge came out 40
+       times too large.
+     - Driver outputs start from .ic, vbp and vcp from a .nodeset of the static run, and every
+       block run fails unless two updates of the same code agree within 0.01 LSB
+       (doc/notes/model-block-run-operating-point.md).
+     - ``tests/test_ts_model.py`` and every block run.
+   * - M3
+     - high
+     - In a clone under a folder with capitals every linearity run lost its cosimulated logic,
+       because ngspice lowers the case of the vvp's path.
+     - The linearity bench copies the vvp beside its deck and names it by a relative path
+       (doc/notes/linearity-cosim-path-case.md).
+     - CI on a clean clone under a folder with capitals.

@@ -19,58 +19,65 @@ the process detector and the current cells).
 
 ## Results
 
-Every figure in this table comes from run J, `.ci/run` on a clean clone of commit d923fb3 on
+Every figure in this table comes from run M, `.ci/run` on a clean clone of commit 0786040 on
 2026-12-23 (8 cores). The unary array is simulated from its extracted layout (capacitance only,
 parallel devices merged), and every other block from its schematic: the leaf netlists from xschem
-and the synthesised logic as hd cells, in ngspice 45 with the sky130A models. Corners: tt (1.8 V,
-27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C), ff_cold (1.9 V, -40 C). Mismatch is 10
-fixed-seed samples at tt.
+and the synthesised logic as hd cells, in ngspice 45 with the sky130A models. The model rows come
+from model/ts_dac_model.sv in Icarus, with its parameters from block runs of the same netlists at
+the same corner. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C), ff_cold
+(1.9 V, -40 C). Mismatch is 10 fixed-seed samples at tt.
 
-| row | limit | worst | where | status |
-| --- | --- | --- | --- | --- |
-| dnl, both ranges, nominal devices | at most 0.5 LSB | 0.123 LSB | ss_cold, 1 mA | met |
-| dnl_mismatch | at most 0.5 LSB | 0.251 LSB | tt, 1 mA, sample 9 | met |
-| inl_mismatch | at most 1.0 LSB | 0.355 LSB | tt, 1 mA, sample 10 | met |
-| settle, full-scale step, 2 mA | at most 4.0 ns | 1.843 ns | ss_hot | met |
-| range_ratio | 1.96 to 2.04 | 1.987 to 1.991 | ss_cold to ff_cold | met |
-| power, 10 MHz tone, 2 mA | at most 10 mW | 5.92 mW | tt | met |
-| function_typical, both ranges | at most 0.25 LSB | 0.049 LSB | tt, 2 mA | met |
-| function, every corner | at most 0.5 LSB | 0.060 LSB | ss_cold, 2 mA | met |
-| process_class | within 0.5 | 0 at every corner | both ranges | met |
-| loop_margin | at least 45 deg | 46.5 deg | ff_cold | met |
-| reference_startup | at most 300 ns | 90.1 ns | ss_hot | met |
-| sfdr | at least 48 dB | not measured | | open: the model is not built |
-| sfdr_stretch (stretch) | at least 55 dB | not measured | | open: the model is not built |
-| model_dnl_agreement | at most 0.15 LSB | not measured | | open: the model is not built |
-| logic_bench | 0 failures | 0 | Icarus, RTL | met |
-| logic_reset | 0 unknowns | 0 | Icarus, RTL | met |
-| logic_route | 0 violations | 0 | stock OpenROAD flow | met |
-| logic_setup_slack | at least 0 ns | +0.261 ns | flow's slow and fast corners | met |
-| logic_hold_slack | at least 0 ns | +0.143 ns | flow's slow and fast corners | met |
-| feedthrough (project row) | at most 0.25 LSB | 0.066 LSB | ff_cold | met |
-| detector_margin (project row) | at least 8 % | 12.7 % | tt | met |
-| detector_margin_typical_range (project row) | at least 8 % | 9.87 % | tt, 85 C, 1.9 V | met |
-| detector_class_typical_range (project row) | within 0.5 | 0 | tt, -40 and 85 C, 1.7 and 1.9 V | met |
-| comparator_hysteresis_a and _b (project rows) | 0.5 to 3 % | 1.73 to 1.98 % | every corner | met |
-| comparator hysteresis over the typical range (project rows) | 0.5 to 3 % | 1.75 to 1.91 % | tt, -40 and 85 C, 1.7 and 1.9 V | met |
-| slow_ramp_class (project row) | within 0.5 | 0 at every corner | 10 us supply ramp | met |
-| unit_sigma_ratio (project row) | 0.12 to 0.25 | 0.167 | tt, mean of 10 seeds | met |
+| row | limit | worst | where | source | status |
+| --- | --- | --- | --- | --- | --- |
+| dnl, both ranges, nominal devices | at most 0.5 LSB | 0.123 LSB | ss_cold, 1 mA | schematic, extracted array | met |
+| dnl_mismatch | at most 0.5 LSB | 0.251 LSB | tt, 1 mA, sample 9 | schematic, extracted array | met |
+| inl_mismatch | at most 1.0 LSB | 0.355 LSB | tt, 1 mA, sample 10 | schematic, extracted array | met |
+| settle, full-scale step, 2 mA | at most 4.0 ns | 1.843 ns | ss_hot | schematic, extracted array | met |
+| range_ratio | 1.96 to 2.04 | 1.987 to 1.991 | ss_cold to ff_cold | schematic, extracted array | met |
+| power, 10 MHz tone, 2 mA | at most 10 mW | 5.92 mW | tt | schematic, extracted array | met |
+| function_typical, both ranges | at most 0.25 LSB | 0.049 LSB | tt, 2 mA | schematic, extracted array | met |
+| function, every corner | at most 0.5 LSB | 0.060 LSB | ss_cold, 2 mA | schematic, extracted array | met |
+| process_class | within 0.5 | 0 at every corner | both ranges | schematic | met |
+| loop_margin | at least 45 deg | 46.5 deg | ff_cold | schematic | met |
+| reference_startup | at most 300 ns | 90.1 ns | ss_hot | schematic | met |
+| sfdr, both ranges | at least 48 dB | 62.9 dB | ss_cold, 2 mA | model | met |
+| sfdr_stretch (stretch) | at least 55 dB | 62.9 dB | ss_cold, 2 mA | model | met |
+| model_dnl_agreement, both ranges | at most 0.15 LSB | 0.110 LSB | ss_cold, 1 mA, code 193 | model against schematic | met |
+| logic_bench | 0 failures | 0 | Icarus, RTL around the converter model | RTL and model | met |
+| logic_reset | 0 unknowns | 0 | Icarus, RTL | RTL | met |
+| logic_route | 0 violations | 0 | stock OpenROAD flow | layout of the logic | met |
+| logic_setup_slack | at least 0 ns | +0.261 ns | flow's slow and fast corners | layout of the logic | met |
+| logic_hold_slack | at least 0 ns | +0.143 ns | flow's slow and fast corners | layout of the logic | met |
+| feedthrough (project row) | at most 0.25 LSB | 0.066 LSB | ff_cold | schematic, extracted array | met |
+| detector_margin (project row) | at least 8 % | 12.7 % | tt | schematic | met |
+| detector_margin_typical_range (project row) | at least 8 % | 9.87 % | tt, 85 C, 1.9 V | schematic | met |
+| detector_class_typical_range (project row) | within 0.5 | 0 | tt, -40 and 85 C, 1.7 and 1.9 V | schematic | met |
+| comparator_hysteresis_a and _b (project rows) | 0.5 to 3 % | 1.73 to 1.98 % | every corner | schematic | met |
+| comparator hysteresis over the typical range (project rows) | 0.5 to 3 % | 1.75 to 1.91 % | tt, -40 and 85 C, 1.7 and 1.9 V | schematic | met |
+| slow_ramp_class (project row) | within 0.5 | 0 at every corner | 10 us supply ramp | schematic | met |
+| unit_sigma_ratio (project row) | 0.12 to 0.25 | 0.167 | tt, mean of 10 seeds | extracted array | met |
 
-The verdict of signoff/tinfoil_steer.toml is SIGNOFF OPEN, with only the model's two rows open.
-signoff/ts_unary_array.toml gives SIGNOFF PASS: DRC clean in the KLayout deck and in Magic, LVS
-match, 11,444 um², and its settle row at 1.640 ns (tt), 1.901 ns (ss_cold), 1.915 ns (ss_hot) and
-1.469 ns (ff_cold). That is the same step deck as in the whole configuration, which reads 0.04 to
-0.07 ns less. The two configurations assemble the deck's cells in a different order, and the difference
-between them has not been traced.
+In run M both configurations give SIGNOFF PASS. signoff/tinfoil_steer.toml passes every row of
+its table, its lock and its three planted faults. signoff/ts_unary_array.toml passes DRC in the
+KLayout deck and in Magic, LVS, extraction, 11,444 um², its settle row (1.640 ns at tt, 1.901 ns at
+ss_cold, 1.915 ns at ss_hot, 1.469 ns at ff_cold, the same step deck as in the whole configuration,
+which reads 0.04 to 0.07 ns less, a difference not traced yet) and its layout fault. Two items of
+the design stay open in signoff/pending outside the table: calibration_halving (the calibrated
+carry error is not half the raw one at the slow and fast corners) and crossing_comparator_loop (no
+loop crossing at one resistor crossing), both described below.
 
 The figures by corner, from the same run:
 
-| corner | DNL 1 mA | DNL 2 mA | settle | feedthrough | loop margin | detector margin |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.059 LSB | 0.065 LSB | 1.582 ns | 0.058 LSB | 58.2 deg | 12.7 % |
-| ss_cold | 0.123 LSB | 0.118 LSB | 1.830 ns | 0.051 LSB | 58.9 deg | 29.4 % |
-| ss_hot | 0.055 LSB | 0.062 LSB | 1.843 ns | 0.048 LSB | 62.8 deg | 24.7 % |
-| ff_cold | 0.076 LSB | 0.090 LSB | 1.426 ns | 0.066 LSB | 46.5 deg | 13.8 % |
+| corner | DNL 1 mA | DNL 2 mA | model error 1 mA | model error 2 mA | SFDR 1 mA | SFDR 2 mA | settle | feedthrough | loop margin | detector margin |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.059 LSB | 0.065 LSB | 0.027 LSB | 0.022 LSB | 67.5 dB | 67.5 dB | 1.582 ns | 0.058 LSB | 58.2 deg | 12.7 % |
+| ss_cold | 0.123 LSB | 0.118 LSB | 0.110 LSB | 0.098 LSB | 67.5 dB | 62.9 dB | 1.830 ns | 0.051 LSB | 58.9 deg | 29.4 % |
+| ss_hot | 0.055 LSB | 0.062 LSB | 0.043 LSB | 0.033 LSB | 67.5 dB | 66.1 dB | 1.843 ns | 0.048 LSB | 62.8 deg | 24.7 % |
+| ff_cold | 0.076 LSB | 0.090 LSB | 0.022 LSB | 0.024 LSB | 67.5 dB | 67.5 dB | 1.426 ns | 0.066 LSB | 46.5 deg | 13.8 % |
+
+The model error is model_dnl_error_lsb, the largest code-by-code DNL difference on the same ramp.
+At ss_cold it sits at code 193 and 225, where the transistor ramp's own carries move by up to
+0.03 LSB with the solver's tolerance (see Simulation cost).
 
 The first circuit, with a clocked driver output stage and the array as a schematic with estimated
 wire loads, read settle 3.23 to 3.65 ns and a glitch of 0.5 to 1.3 LSB at every clock edge. The
@@ -154,6 +161,57 @@ block is still a schematic.
 
 ![ts_unary_array](doc/ts_unary_array.png)
 
+## Model
+
+model/ts_dac_model.sv is a real-number model of the converter at one corner, and
+model/tinfoil_steer_model.sv puts the calibration RTL around it. The model knows the corner only
+through a parameter file that python/ts_model.py writes from block runs, with the extracted array
+and the same header as the bench that calls them:
+
+| block run | what it gives the model |
+| --- | --- |
+| ts_bias, the array and the binary cells, DC with outp held at 50 and 100 mV | each cell's current and output conductance |
+| ts_core with its own bias into the real loads, 65 updates | the charge that each cell adds beyond an ideal step, in the update it switches in and in the one before |
+| the array, one data driver and one pulse driver, once for each class's step setting | the charge of the calibration pulse in the update before, its own and the next |
+| the detector, 600 ns from the supply ramp | c[1:0] and the time of ref_ok |
+| ts_cal_logic in Icarus | the step setting of each class in the range |
+
+Each output is one pole, the 50 ohm load with the conductance of the cells steered to it against
+the 2 pF pad, so between two edges v relaxes to I/(1/R + G), and the mean over an update is
+v_final + (v_start - v_final) tau/T (1 - exp(-T/tau)). A charge q that the block runs saw
+delivered within an update adds R q/T to that update's mean. The windows start where the LSB
+driver's outputs cross, as in the transistor ramp, and a unary cell's switches move about 50 ps
+before that, so part of its charge lands in the update before its edge. On a ramp a unary cell
+turns on only in a major carry, and the carry's timing differs from that of the cells moving
+alone, so the block run measures each unary turn-on as the carry into it
+(doc/notes/model-carry-timing.md).
+
+The linearity bench runs the block runs and the model on its own ramp after the transistor ramp,
+on nominal devices, and prints model_dnl_error_lsb, the largest code-by-code difference between the
+two DNLs. The model bench (benches/model.py) runs its own block runs and a 4096-update tone of 205
+cycles (10.01 MHz) at 200 MS/s, and ts_measure takes sfdr_db from the spectrum of the update means.
+
+In run M the model's DNL differs from the transistors' by 0.110 LSB at most (ss_cold, 1 mA, code 193), and by
+0.022 to 0.027 LSB at tt. The model bench reads an SFDR of 67.5 dB at tt in both ranges and 62.9 dB
+at worst (ss_cold, 2 mA), where the largest spur sits at bin 410, the second harmonic. The block
+runs and the model take 35 to 52 s of CPU time a run, most of it the ts_core transient.
+The self-checking logic bench (tests/logic/tb_ts_cal_logic.sv) runs ts_cal_logic with the model in
+both ranges, from hand-written case files in tests/cases, and checks beside the logic's pins that
+every calibration pulse lands in the model's output in the right update, for the right cell and
+with the charge of the logic's class.
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults that signoff applies to a copy of the project, and
+each must fail the row it is aimed at.
+
+| fault | what it breaks | caught by | run M |
+| --- | --- | --- | --- |
+| binary_switch_gates_swapped | the gate labels of the binary cell's switch pair | function_typical | 71.9 LSB against 0.25 (tt, 1 mA) |
+| binary_source_width_slip | the binary cell's unit source drawn 7 um wide instead of 8 um | sfdr (the block runs read the short cells) | 45.9 to 46.5 dB at all eight corner and range runs, against 48 |
+| logic_pulse_on_held_cell | t_now_n dropped from pulse_next, so a cell already on is pulsed | logic_bench | 54170 failures |
+| unary_array_wrong_drain | a slot of the drawn array strapped to the wrong cell | lvs (signoff/ts_unary_array.toml) | cell 5 sources 192 um wide and cell 6 320 um, against 256 |
+
 ## Calibration effect
 
 `make calibration-effect` runs the linearity ramp in patched copies under build/calibration: with
@@ -236,6 +294,14 @@ with run F, the clean-clone CI run of that commit). With the logic on transistor
 1.4 system). Two runs of e8a0386, whose step and fullscale benches still had the logic on
 transistors, took 196.3 and 218.2 CPU minutes (doc/notes/ci-cpu-variance.md).
 
+Run M, which added the model bench, the block runs and the model in every nominal linearity run,
+the SFDR fault and the logic bench around the model, took 46.2 minutes and 263.3 CPU minutes
+(260.9 user, 2.5 system), with a sign-off run of the same commit running beside it at low priority.
+The machine was slow that evening: the fixed step deck at tt took 119.7 s user at 23:20 against
+59.4 s at 16:40, when run J ran, and scaled by that ratio run M comes to about 130 CPU minutes. One set
+of block runs and the model takes 35 to 52 s in this session's runs, the model bench's eight runs
+about 10 CPU minutes in all, and the logic bench 14 s.
+
 The rows run at ngspice's default tolerances. Run I repeats the nominal linearity runs with reltol
 ten times tighter (`TS_LINEARITY_OPTIONS=reltol=1e-4 signoff sim signoff/tinfoil_steer.toml
 linearity --samples 0 -j 8` at commit ffc4dee, whose linearity bench and circuit are those of
@@ -260,7 +326,8 @@ that each sample delivers.
 The project needs these tools on the PATH: `signoff`, the sign-off command of this workplace,
 which judges every row of the specification (only its last line SIGNOFF PASS means signed off),
 ngspice 45, xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog, OpenROAD with the flow in
-$FLOW_HOME, and Python 3 with numpy and pytest. The PDK is read from $PDK_ROOT (default /opt/pdk).
+$FLOW_HOME, and Python 3 with numpy, pytest and matplotlib. The PDK is read from $PDK_ROOT (default
+/opt/pdk).
 
     make setup     # Python packages, every leaf netlist from xschem, the logic synthesised to hd cells, the array drawn and extracted
     make test      # unit tests, the logic's benches, and the whole circuit converting at tt
@@ -283,15 +350,21 @@ the flow, while the calibration table and the crossings stay outside CI.
 | `make calibration-effect` | the calibration table above, about 24 ramps (`JOBS=8` to run eight at once) |
 | `make crossings` | every short bench at the ten crossings above |
 | `make flow` | the calibration logic through the stock OpenROAD flow |
+| `python3 doc/plots.py --runs DIR --held-off DIR --label TEXT` | the datasheet's curves from the runs' output (DIR is a run's `spec` folder) |
 
 | folder | contents |
 | --- | --- |
-| xschem/ | leaf cells, one a file |
+| xschem/ | leaf cells, one a file, and a symbol of every cell, tinfoil_steer.sym among them |
 | spice/ | ts_unary_array, ts_core and tinfoil_steer |
 | layout/ | the array's Magic script and its plot script |
+| model/ | the real-number model (ts_dac_model.sv, tinfoil_steer_model.sv) and its two Icarus benches |
 | rtl/, synth/ | ts_cal_logic, its synthesis to sky130_fd_sc_hd, its d_cosim netlist and its flow |
-| benches/ | ngspice decks, the linearity command bench and the crossings configuration |
-| python/ | measurement code (ts_measure), the calibration table, the extraction merge and the logic netlist writer |
-| tests/ | unit tests, logic testbenches, calibration patches and planted faults |
+| benches/ | ngspice decks, the linearity and model command benches and the crossings configuration |
+| python/ | measurement code (ts_measure), the model's block runs (ts_model), the calibration table, the extraction merge and the logic netlist writer |
+| tests/ | unit tests, logic testbenches and their model cases, calibration patches and planted faults |
 | signoff/ | sign-off configurations, the copies of the locked limits, the pending list |
-| doc/ | design review, the array's layout and design notes |
+| doc/ | the datasheet (doc/datasheet.md) and its curves, the plot script, design review, the array's layout and design notes |
+
+xschem/tinfoil_steer.sym places the IP in a user's schematic as one instance of the tinfoil_steer
+subcircuit. The deck must include spice/tinfoil_steer.spice and the netlists below it, as
+benches/function.sp does.

@@ -1,0 +1,176 @@
+# tinfoil-steer datasheet
+
+tinfoil-steer is an 8-bit, 200 MS/s current-steering DAC for the transmit path of an optical link
+on SKY130. It steers 255 equal units of current between two outputs, each terminated by the user
+in 50 ohm to ground with 2 pF of pad load, with a full scale of 1 mA or 2 mA. A process detector
+reads the die as slow, typical or fast once after reset, and the class and the range select a
+small calibration step that each unary cell adds in the one update in which it turns on. The
+technique follows "A 10-bit 400-MS/s Current-Steering DAC with Process Calibration" (section II).
+
+Every figure below names its run and its source. Transistor figures come from ngspice 45 with the
+sky130A models, the unary array from its extracted layout (capacitance only) and every other block
+from its schematic. Model figures come from model/ts_dac_model.sv in Icarus, with every parameter
+taken from block runs at the same corner. Run M is `.ci/run` on a clean clone of commit 0786040
+on 2026-12-23. Run N is `python3 python/calibration_effect.py --variant held_off --jobs 2
+--options ""` at commit e8ad025, the linearity ramp with the calibration step held at zero.
+
+## Block diagram
+
+```
+        d[7:5] -> decoder -> t_next[6:0] -> 7 latch drivers -> unary array (7 x 32 units) --+
+        d[4:0] ---------------------------> 5 latch drivers -> binary cells (1 .. 16 units) -+-> outp, outn
+                                  |        7 latch drivers (calibration pulses) --^
+                                  v                                  step, dirp, dirn
+  pnp/resistor reference -> PMOS sensor -> 2 comparators -> calibration logic -> pulse_next[6:0]
+  iref (50 uA) -> bias (x8, cascoded replica, range2) -> vbp, vcp to every cell
+```
+
+## Ports
+
+| port | direction | function |
+| --- | --- | --- |
+| vdda, vssa | supply | current cells, bias and detector, 1.7 to 1.9 V |
+| vddd, vssd | supply | decoder, drivers, logic and clock buffers, at the level of vdda |
+| clk | input | update clock, up to 200 MHz |
+| d[7:0] | input | offset-binary code, taken at the rising edge of clk (change it on the falling edge) |
+| range2 | input | 0 for the 1 mA range, 1 for the 2 mA range, static in use |
+| rst_n | input | low restarts calibration, and must stay low until vdda and vddd are above 1.7 V |
+| iref | input | 50 uA drawn out of the pin by the user's current source |
+| outp, outn | output | current outputs, each into 50 ohm to ground |
+| cal_done | output | high once the class is held and the calibration pulses run |
+| class[1:0] | output | 00 slow, 01 typical, 11 fast |
+| class_flag | output | the detector gave the invalid pattern 10, which is taken as typical |
+
+A set bit steers its current into outp, so code 255 puts the whole full scale into outp and code 0
+into outn. The differential output then spans plus and minus 100 mV in the 2 mA range.
+
+## Operating conditions
+
+| parameter | value |
+| --- | --- |
+| supplies vdda, vddd | 1.7 to 1.9 V |
+| temperature | -40 to 85 C |
+| reference current | 50 uA |
+| load | 50 ohm to ground with 2 pF on each output |
+| update rate | 200 MS/s |
+
+## Electrical characteristics
+
+Conditions are 2 mA range, nominal devices and every locked corner unless the row says otherwise.
+The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_cold (1.9 V,
+-40 C). "typ" is the tt value and "worst" the worst corner, named in the last column.
+
+| parameter | condition | typ | worst | limit | source | run, worst corner |
+| --- | --- | --- | --- | --- | --- | --- |
+| resolution | | 8 bit | | | | |
+| update rate | | 200 MS/s | | | | |
+| differential full scale | 2 mA range | 195.8 mV | 189.6 mV | | schematic, extracted array | M, ss_cold |
+| differential full scale | 1 mA range | 98.4 mV | 95.4 mV | | schematic, extracted array | M, ss_cold |
+| gain error | 2 mA range, against 200 mV | -2.1 % | -5.2 % | | schematic, extracted array | M, ss_cold |
+| range ratio | 2 mA over 1 mA full scale | 1.990 | 1.987 | 1.96 to 2.04 | schematic, extracted array | M, ss_cold |
+| DNL | both ranges | 0.065 LSB | 0.123 LSB | 0.5 LSB | schematic, extracted array | M, ss_cold, 1 mA |
+| INL | both ranges, end-point line | 0.079 LSB | 0.104 LSB | | schematic, extracted array | M, ss_cold, 2 mA |
+| DNL with mismatch | 10 fixed seeds at tt, both ranges | | 0.251 LSB | 0.5 LSB | schematic, extracted array | M, 1 mA, sample 9 |
+| INL with mismatch | 10 fixed seeds at tt, both ranges | | 0.355 LSB | 1.0 LSB | schematic, extracted array | M, 1 mA, sample 10 |
+| settling of a full-scale step | to 0.5 LSB after the clock edge | 1.58 ns | 1.84 ns | 4.0 ns | schematic, extracted array | M, ss_hot |
+| clock feedthrough | largest disturbance in an update with no code change | 0.058 LSB | 0.066 LSB | 0.25 LSB | schematic, extracted array | M, ff_cold |
+| settled conversion error | held codes with major carries, both ranges | 0.049 LSB | 0.060 LSB | 0.25 LSB at tt, 0.5 LSB | schematic, extracted array | M, ss_cold |
+| SFDR | 10.01 MHz tone, 200 MS/s, DC to 100 MHz, both ranges | 67.5 dB | 62.9 dB | 48 dB | model | M, ss_cold |
+| model against transistors | largest code-by-code DNL difference on the same ramp | 0.027 LSB | 0.110 LSB | 0.15 LSB | model and schematic | M, ss_cold, 1 mA |
+| power | 10 MHz tone, 2 mA range, both supplies | 5.92 mW | | 10 mW | schematic, extracted array | M, tt only |
+| headroom at code 255 | smallest VDS - Vdsat of a source or cascode | 222 mV | 172 mV | | schematic, extracted array | M, ss_cold |
+| process class | detector class against the corner's process | right | right at every corner | | schematic | M |
+| detector margin | sensed ratio from the trip it must not cross | 12.7 % | 12.7 % | 8 % | schematic | M, tt |
+| detector margin, typical die | -40 and 85 C, 1.7 and 1.9 V | | 9.87 % | 8 % | schematic | M, tt at 85 C and 1.9 V |
+| comparator hysteresis | rising over falling trip, both comparators | 1.8 % | 1.73 to 1.98 % | 0.5 to 3 % | schematic | M |
+| reference start-up | to 90 % of its current after the supply | 75.5 ns | 90.1 ns | 300 ns | schematic | M, ss_hot |
+| loop phase margin | worst loop of the IP | 58.2 deg | 46.5 deg | 45 deg | schematic | M, ff_cold |
+| calibration time | rst_n release at 40 ns to cal_done, linearity runs | 355 ns | 380 ns | | schematic, logic through d_cosim | M, ss_hot |
+| calibration logic timing | stock OpenROAD flow on sky130hd, slow and fast Liberty | | setup +0.261 ns, hold +0.143 ns | 0 ns | flow | M |
+| unary array area | drawn, 7 x 32 units | 11,444 um2 | | | layout | M |
+
+The mismatch figures are the worst of the 10 samples in each range. Gain error, headroom and the
+calibration time are given for the integrator and judged by no row.
+
+## Curves
+
+The curves are made by doc/plots.py from the output of run M (transistor ramps, step and model
+tone) and run N (ramps with the calibration held off). Every plot carries its run in its corner.
+
+DNL and INL against code at tt and at the worst corner, with the model's DNL on the same ramp:
+
+![DNL and INL, 2 mA](plots/dnl_inl_2ma.png)
+
+![DNL and INL, 1 mA](plots/dnl_inl_1ma.png)
+
+DNL at each corner with the calibration on and held off (2 mA range). Run N holds the step at zero
+in every class and range, so its ramps show the raw carry error:
+
+![DNL at each corner](plots/dnl_corners.png)
+
+The worst DNL of each ramp, with the calibration held off (run N) and on (run M), both at the
+default tolerance of the rows:
+
+| corner | 1 mA held off | 1 mA on | 2 mA held off | 2 mA on |
+| --- | --- | --- | --- | --- |
+| tt | 0.057 LSB | 0.059 LSB | 0.108 LSB | 0.065 LSB |
+| ss_cold | 0.123 LSB | 0.123 LSB | 0.097 LSB | 0.118 LSB |
+| ss_hot | 0.055 LSB | 0.055 LSB | 0.120 LSB | 0.062 LSB |
+| ff_cold | 0.072 LSB | 0.076 LSB | 0.107 LSB | 0.090 LSB |
+
+In the 2 mA range the step removes about 0.04 LSB from the carries at tt and ss_hot. At ss_cold
+the worst code moves from the carry at 32 (held off) to code 225 (on), and in the 1 mA range the
+steps are zero (slow) or one and two units, so the worst DNL hardly moves. At this tolerance the
+carries move by up to 0.03 LSB between runs of slightly different netlists, so the project's
+calibration table is made at reltol 1e-4 (README, calibration effect).
+
+The full-scale step at tt and at the slowest corner, with the 0.5 LSB band:
+
+![full-scale step](plots/step.png)
+
+The model's spectrum of the 10.01 MHz tone at tt in both ranges:
+
+![spectrum](plots/spectrum.png)
+
+## Start-up and calibration
+
+After rst_n and the detector's ref_ok are both high, the logic counts 64 updates, restarts the
+count at most twice if the detector output moves late in it, and then holds the class and raises
+cal_done. Until then class reads typical and no calibration current flows. Switching in the
+calibration step at cal_done moves the output by about 0.66 LSB, which settles with a time
+constant of about 10 ns, so codes should start about 60 ns after cal_done.
+
+| class | 1 mA range | 2 mA range |
+| --- | --- | --- |
+| slow | 0 | 5 units into outn |
+| typical | 1 unit into outp | 3 units into outn |
+| fast | 2 units into outp | 1 unit into outn |
+
+A step unit is about 0.03 of one unit source's current, and flows for the update in which the
+highest turning-on unary cell turns on.
+
+## Integration
+
+xschem/tinfoil_steer.sym places the IP in a schematic as one instance of the subcircuit
+tinfoil_steer. The deck must include spice/tinfoil_steer.spice and the netlists below it: the
+leaf netlists that `make setup` writes into build/xschem, the extracted array
+build/extracted/ts_unary_array.merged.spice (or build/lvs/ts_unary_array.spice for the array's
+schematic), spice/ts_core.spice, the calibration logic build/logic/ts_cal_logic.spice and the
+sky130_fd_sc_hd SPICE library of the PDK, as benches/function.sp does. Every leaf has a symbol
+too.
+
+The model is model/ts_dac_model.sv (the converter) and model/tinfoil_steer_model.sv (with the
+calibration RTL). It reads a parameter file that python/ts_model.py writes from block runs at one
+corner: each cell's current and output conductance, the charge that each cell adds beyond an
+ideal step in the update it switches in and in the one before, the calibration charge of each
+class, and the detector's class. It computes each update's mean output exactly for the 50 ohm and
+2 pF loads. benches/model.py shows its use on a tone.
+
+## Layout
+
+The unary array is drawn in 77.0 by 148.6 um (11,444 um2): seven 32-unit cells with
+common-centroid sources in eight rows, shared cascodes, edge dummies, the calibration devices, each
+switch pair in its own n-well, and the outp and outn rails between two vssa shields. DRC is clean
+in the KLayout deck and in Magic and LVS matches (run M). The other blocks are schematics.
+
+![unary array layout](ts_unary_array.png)
