@@ -234,7 +234,7 @@ The model was then built and held to the transistor ramp. These are the faults f
      - high
      - Built from cells that each moved alone, the model read 0.11 LSB at the major carries
        against 0.065 LSB on the transistors at tt, 2 mA (model error 0.099 LSB), because a unary
-       cell's lead over the binary cells is about 8 ps shorter in a carry.
+       cell's head start over the binary cells is about 8 ps shorter in a carry.
      - The block run measures each unary turn-on as the carry into it, and the unary cell's charge
        is what the carry adds to the binary cells' own turn-off (doc/notes/model-carry-timing.md).
      - ``model_dnl_agreement`` at every corner in both ranges.

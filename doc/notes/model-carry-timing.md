@@ -7,9 +7,9 @@ transistor ramp of the same linearity run. The model error was 0.099 LSB at wors
 and grew along the ramp.
 
 The charges are taken against windows that start where the LSB driver's outputs cross, and a unary
-cell's switch pair moves about 50 ps before that crossing. Alone, that lead puts 0.33 LSB of the
+cell's switch pair moves about 50 ps before that crossing. Alone, that head start puts 0.33 LSB of the
 unary cell's turn-on into its first window, and the binary cells' turn-off takes 0.22 LSB out of
-it. In a carry the two groups switch at the same edge, and the lead of the unary cell over the
+it. In a carry the two groups switch at the same edge, and the unary cell's head start over the
 binary cells is about 8 ps shorter than in the runs where each moves alone. On 32 units that is
 0.05 LSB.
 
