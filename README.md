@@ -339,6 +339,13 @@ signoff/ts_unary_array.toml`, which CI (.ci/run) runs after the two commands abo
 is not met yet, and every part of the specification not built yet, is listed with its reason in
 signoff/pending, which CI prints.
 
+`signoff run signoff/tinfoil_steer.toml --release` was run once, on a clean clone of 0786040 beside
+run M at nice 19 (72.7 minutes, 223.2 CPU minutes). Its verdict was SIGNOFF FAIL: lock, the three
+faults and 26 of the 28 rows passed, while dnl and model_dnl_agreement gave no value, because the
+eight nominal linearity runs, which also run the block runs and the model, did not finish within the
+bench's 30-minute limit while run M held every core. The mismatch samples of the same bench, which
+run no model, passed. The release run has not been repeated on an idle machine.
+
 The steps can also be run one by one. `make setup` runs the first two below and the sign-off runs
 the flow, while the calibration table and the crossings stay outside CI.
 
