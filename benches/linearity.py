@@ -74,21 +74,10 @@ def data_sources(codes, first_ns):
     return "\n".join(sources)
 
 
-def subcircuits(path):
-    """Ports of each subcircuit that a netlist defines."""
-    text = re.sub(r"\n\+", " ", Path(path).read_text(errors="replace"))
-    found = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt":
-            found[fields[1]] = fields[2:]
-    return found
-
-
 def deck(range_ma, stop_ns):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     # A drawn block comes in $SIGNOFF_NETLIST, so its hand-written level is left out.
-    listed = subcircuits(os.environ["SIGNOFF_NETLIST"])
+    listed = ts_model.subcircuits(os.environ["SIGNOFF_NETLIST"])
     levels = [ROOT / name for name in LEVELS if Path(name).stem not in listed]
     includes = "\n".join(f".include {path}" for path in [ROOT / "benches/harness.spice", *levels])
     return f"""* linearity ramp, {range_ma} mA range
@@ -139,8 +128,8 @@ def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     # the cosimulated logic must be built in this tree from the present logic netlist
     built = all(path.exists() for path in (LOGIC, LOGIC_COSIM, LOGIC_VVP))
-    pins = subcircuits(LOGIC_COSIM).get("ts_cal_logic") if built else None
-    if (pins is None or pins != subcircuits(LOGIC).get("ts_cal_logic")
+    pins = ts_model.subcircuits(LOGIC_COSIM).get("ts_cal_logic") if built else None
+    if (pins is None or pins != ts_model.subcircuits(LOGIC).get("ts_cal_logic")
             or f'sim_args=["{LOGIC_VVP}"]' not in LOGIC_COSIM.read_text()):
         print(f"linearity: {LOGIC_COSIM.name} is missing, out of date or built elsewhere, run make logic",
               file=sys.stderr)
@@ -186,7 +175,8 @@ def agreement(run, codes, range_ma):
         blocks = ts_model.run_blocks(folder, vdd, range_ma > 1.5)
         blocks.write(folder / "model.params")
         table = ts_model.run_model(folder, folder / "model.params", codes, range_ma > 1.5)
-        model = ts_measure.dnl_inl(ts_model.ramp_values(table, codes))
+        values = ts_model.ramp_values(table, codes)
+        model = ts_measure.dnl_inl(values)
         transistors = read_dnl(run / "codes.csv")
     except (ts_model.BlockError, ts_measure.MeasureError, TableError) as error:
         print(f"linearity: {error}", file=sys.stderr)
@@ -195,7 +185,7 @@ def agreement(run, codes, range_ma):
     with open(run / "model_codes.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(("code", "value_v", "dnl_lsb", "inl_lsb"))
-        for row in zip(range(ts_measure.CODES), ts_model.ramp_values(table, codes), model[1], model[2]):
+        for row in zip(range(ts_measure.CODES), values, model[1], model[2]):
             writer.writerow([row[0]] + [f"{value:.9g}" for value in row[1:]])
     print(f"model_dnl_lsb = {ts_measure.worst_abs(model[1])[1]:.6g}")
     print(f"model_dnl_error_lsb = {worst:.6g}")

@@ -79,16 +79,21 @@ class BlockError(Exception):
 
 def _includes(netlist):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    listed = _subcircuits(netlist)
+    listed = subcircuits(netlist)
     levels = [ROOT / name for name in LEVELS if Path(name).stem not in listed]
     lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}", f".include {pdk}/{HD_SPICE}"]
     return "\n".join(lines + [f".include {path}" for path in levels])
 
 
-def _subcircuits(path):
+def subcircuits(path):
+    """Ports of each subcircuit that a netlist defines."""
     text = re.sub(r"\n\+", " ", Path(path).read_text(errors="replace"))
-    return {line.split()[1] for line in text.splitlines()
-            if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"}
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt":
+            found[fields[1]] = fields[2:]
+    return found
 
 
 def _run(folder, name, deck):
@@ -124,12 +129,22 @@ Csd vddd 0 200p"""
 
 
 def _bias(range2):
-    return """Iref iref 0 50u
+    level = "{vdd}" if range2 else "0"
+    return f"""Iref iref 0 50u
 Rref iref 0 1meg
 Cref iref 0 1p
-Vrng nrng 0 {'{vdd}' if range2 else '0'}
+Vrng nrng 0 {level}
 Rrng nrng range2 1k
-Xbias vdda 0 iref range2 vbp vcp ts_bias""".replace("{'{vdd}' if range2 else '0'}", "{vdd}" if range2 else "0")
+Xbias vdda 0 iref range2 vbp vcp ts_bias"""
+
+
+def _head(title, vdd, range2, setting, clock=True):
+    """Title, netlists, supplies, bias and step selects of a block run, and its clock."""
+    lines = [f"* block run: {title}", _includes(os.environ["SIGNOFF_NETLIST"]), f".param vdd={vdd}", "",
+             _supplies(vdd), _bias(range2), _setting_sources(setting)]
+    if clock:
+        lines += ["Vclk nclk 0 PULSE(0 {vdd} 0 100p 100p 2.4n 5n)", "Rclk nclk clk 50"]
+    return "\n".join(lines)
 
 
 def _setting_sources(setting):
@@ -224,13 +239,7 @@ def static_deck(vdd, range2, setting):
         if index is not None:
             control += [f"alter vswp{index} dc = {vdd}", f"alter vswn{index} dc = 0"]
     names = ["bias_vbp", "bias_vcp"] + [f"i_{level}_{label}" for label in ["none"] + [str(i) for i in range(CELLS)] for level in ("low", "high")]
-    return f"""* block run: static cell currents and output conductance
-{_includes(os.environ['SIGNOFF_NETLIST'])}
-.param vdd={vdd}
-
-{_supplies(vdd)}
-{_bias(range2)}
-{_setting_sources(setting)}
+    return f"""{_head("static cell currents and output conductance", vdd, range2, setting, clock=False)}
 
 {chr(10).join(cells)}
 {chr(10).join(gates)}
@@ -325,15 +334,7 @@ def core_deck(vdd, range2, setting, codes, bias):
     pulses = " ".join("0" for _ in range(UNARY))
     tnext = " ".join(f"tnext{k}" for k in range(UNARY))
     tnown = " ".join(f"tnown{k}" for k in range(UNARY))
-    return f"""* block run: switching charge of every cell
-{_includes(os.environ['SIGNOFF_NETLIST'])}
-.param vdd={vdd}
-
-{_supplies(vdd)}
-{_bias(range2)}
-{_setting_sources(setting)}
-Vclk nclk 0 PULSE(0 {{vdd}} 0 100p 100p 2.4n 5n)
-Rclk nclk clk 50
+    return f"""{_head("switching charge of every cell", vdd, range2, setting)}
 {chr(10).join(sources)}
 
 Xcore vdda 0 vddd 0 clk d0 d1 d2 d3 d4 d5 d6 d7 {pulses} step0 step1 step2 dirp dirn vbp vcp
@@ -347,25 +348,12 @@ Xcore vdda 0 vddd 0 clk d0 d1 d2 d3 d4 d5 d6 d7 {pulses} step0 step1 step2 dirp 
 
 def pulse_deck(vdd, range2, setting, name, bias):
     """Unary cell 0 with its data and pulse drivers, the other cells held, into the loads."""
-    unary = []
-    for k in range(UNARY):
-        if k == 0:
-            unary.append("uqb q cal calb")
-        else:
-            unary.append("vdda 0 0 vdda")
-    swp = " ".join(pins.split()[0] + " " + pins.split()[1] for pins in unary)
-    cal = " ".join(pins.split()[2] + " " + pins.split()[3] for pins in unary)
+    # cell 0 on its drivers, the others steered to outn with their pulses off
+    swp = " ".join(["uqb q"] + ["vdda 0"] * (UNARY - 1))
+    cal = " ".join(["cal calb"] + ["0 vdda"] * (UNARY - 1))
     binary = "\n".join(f"Xbin{bit} vdda vbp vcp vdda 0 outp outn ts_cell_binary units={1 << bit}"
                        for bit in range(BINARY))
-    return f"""* block run: charge of the calibration pulse
-{_includes(os.environ['SIGNOFF_NETLIST'])}
-.param vdd={vdd}
-
-{_supplies(vdd)}
-{_bias(range2)}
-{_setting_sources(setting)}
-Vclk nclk 0 PULSE(0 {{vdd}} 0 100p 100p 2.4n 5n)
-Rclk nclk clk 50
+    return f"""{_head("charge of the calibration pulse", vdd, range2, setting)}
 Xckin clk 0 0 vddd vddd ckb sky130_fd_sc_hd__clkbuf_2
 Xckdrv ckb 0 0 vddd vddd ckd sky130_fd_sc_hd__clkbuf_8
 Cwck ckd 0 15f
@@ -443,12 +431,12 @@ def window_deviations(wave, codes, current, conductance, origin):
 
 def lsb_origin(wave, moves):
     """Mean delay from the clock edge to the crossing of the LSB driver's outputs."""
+    crossings = ts_measure.cross_pair(wave["time"], wave["v(xcore.bq0)"], wave["v(xcore.bqb0)"])
     delays = []
     for update, cells, _ in moves:
         if cells != [0]:
             continue
-        found = ts_measure.cross_pair(wave["time"], wave["v(xcore.bq0)"], wave["v(xcore.bqb0)"])
-        found = found[np.abs(found - update * UPDATE_S) < 0.5 * UPDATE_S]
+        found = crossings[np.abs(crossings - update * UPDATE_S) < 0.5 * UPDATE_S]
         if len(found) != 1:
             raise BlockError(f"the LSB driver crosses {len(found)} times near {update * UPDATE_S * 1e9:.1f} ns")
         delays.append(found[0] - update * UPDATE_S)
