@@ -2,16 +2,33 @@
 
 .subckt ts_harness nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 outp outn cal_done class0 class1 class_flag
 + vdda vddd
-+ vdd=1.8 range_ma=2 tramp=10n trst=40n trange=1 tclk=0
++ vdd=1.8 range_ma=2 tramp=10n trst=40n trange=1 tclk=0 rboard=0.5
 
-* supplies
-* Both supplies ramp from zero through a package-like source impedance.
+* board supplies
+* Each supply ramps from zero through the regulator's output resistance rboard and is decoupled on
+* the board by 200 pF with its own 0.5 nH and 0.1 ohm.
 Vsa nsa 0 PWL(0 0 {tramp} {vdd})
-Rsa nsa vdda 0.5
-Csa vdda 0 200p
+Rsa nsa bsa {rboard}
+Lba bsa nba 0.5n
+Rba nba mba 0.1
+Cba mba 0 200p
 Vsd nsd 0 PWL(0 0 {tramp} {vdd})
-Rsd nsd vddd 0.5
-Csd vddd 0 200p
+Rsd nsd bsd {rboard}
+Lbd bsd nbd 0.5n
+Rbd nbd mbd 0.1
+Cbd mbd 0 200p
+
+* package
+* 1 nH and 0.1 ohm in every supply and ground pin. The two grounds return separately to the
+* board's ground, node 0, which also holds the loads and every source.
+Lpa bsa pa 1n
+Rpa pa vdda 0.1
+Lpsa vssa psa 1n
+Rpsa psa 0 0.1
+Lpd bsd pd 1n
+Rpd pd vddd 0.1
+Lpsd vssd psd 1n
+Rpsd psd 0 0.1
 
 * reset
 * rst_n stays low until both supplies are above 1.7 V.
@@ -44,14 +61,14 @@ Rd6 nd6 d6 50
 Rd7 nd7 d7 50
 
 * device under test
-Xdut vdda 0 vddd 0 clk d0 d1 d2 d3 d4 d5 d6 d7 range2 rst_n iref
+Xdut vdda vssa vddd vssd clk d0 d1 d2 d3 d4 d5 d6 d7 range2 rst_n iref
 + outp outn cal_done class0 class1 class_flag tinfoil_steer
 
-* output loads, 50 ohm and 2 pF per side
-* half supply, the logic threshold for timing measurements
-Rhalf1 vddd half 100k
+* half the board's logic supply, the threshold for timing measurements
+Rhalf1 bsd half 100k
 Rhalf2 half 0 100k
 
+* output loads, 50 ohm and 2 pF per side
 Rlp outp 0 50
 Clp outp 0 2p
 Rln outn 0 50
