@@ -60,11 +60,16 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(MAKE) netlists
 
-# test: unit tests of the measurement code and the logic, then the whole circuit at typical
+# test: unit tests of the measurement code, then the sign-off of every configuration, which runs
+# the logic's benches and the whole circuit at every corner. Every configuration runs even when an
+# earlier one fails, and the target fails if any did.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: netlists
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) logic-bench logic-reset
-	signoff sim $(CONFIG) function --corner tt
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -329,15 +329,15 @@ ngspice 45, xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog, OpenROAD with
 $FLOW_HOME, and Python 3 with numpy, pytest and matplotlib. The PDK is read from $PDK_ROOT (default
 /opt/pdk).
 
-    make setup     # Python packages, every leaf netlist from xschem, the logic synthesised to hd cells, the array drawn and extracted
-    make test      # unit tests, the logic's benches, and the whole circuit converting at tt
+    make setup     # Python packages, every leaf netlist from xschem, the logic synthesised to hd cells, the array and the decoupling drawn and extracted
+    make test      # unit tests, then `signoff run` on every configuration in signoff/
 
-`make test` ends with `signoff sim signoff/tinfoil_steer.toml function --corner tt`, the main job:
-the whole circuit on transistors, calibrated and converting codes with major carries in both ranges.
-The full sign-off is `signoff run signoff/tinfoil_steer.toml` and `signoff run
-signoff/ts_unary_array.toml`, which CI (.ci/run) runs after the two commands above. Every row that
-is not met yet, and every part of the specification not built yet, is listed with its reason in
-signoff/pending, which CI prints.
+`make test` runs the main job: the sign-off of signoff/tinfoil_steer.toml (the whole circuit on
+transistors at every corner, its logic benches and its planted faults), signoff/ts_unary_array.toml
+and signoff/ts_decap.toml (the drawn blocks). Every configuration runs even when an earlier one
+fails, and the target fails if any of them did. CI (.ci/run) runs the two commands and prints
+signoff/pending, which lists every row that is not met yet and every part of the specification not
+built yet, with its reason. `make signoff` runs the first configuration alone.
 
 `signoff run signoff/tinfoil_steer.toml --release` was run once, on a clean clone of 0786040 beside
 run M at nice 19 (72.7 minutes, 223.2 CPU minutes). Its verdict was SIGNOFF FAIL: lock, the three
