@@ -75,9 +75,11 @@ signoff: netlists
 	signoff run $(CONFIG)
 
 # calibration-effect: linearity ramps at every corner and both ranges with the calibration on, held
-# off and with the class forced one and two off, each in its own patched copy under build/calibration.
-# Outside CI, about 24 ramps; the table goes to build/calibration/table.md.
+# off and with the class forced one and two off, and the ten mismatch samples at tt in both ranges
+# on and held off, each in its own patched copy under build/calibration. Outside CI, about 64 ramps;
+# the tables go to build/calibration/table.md and mismatch.md (PART=corners or PART=mismatch for one).
 JOBS ?= 2
+PART ?= both
 CROSSINGS := ss_cold_high,ff_hot_low,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot,tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high
 
 # crossings: the short benches of every block once at each crossing of the ranges, outside CI;
@@ -87,7 +89,7 @@ crossings: netlists
 	signoff sim benches/crossings.toml detector startup loop fullscale step function --corner $(CROSSINGS) -j $(JOBS)
 
 calibration-effect:
-	$(PYTHON) python/calibration_effect.py --jobs $(JOBS)
+	$(PYTHON) python/calibration_effect.py --jobs $(JOBS) --part $(PART)
 
 # layout: the drawn unary array and the schematic that LVS holds it to. Magic drops
 # to its prompt on a Tcl error, so stdin is closed and the old GDS is removed first.

@@ -27,6 +27,10 @@ PLAN = {
 }
 RANGES = (1, 2)
 
+# mismatch samples at tt, the same fixed seeds as the dnl_mismatch row
+SAMPLES = 10
+MISMATCH_VARIANTS = ("calibrated", "held_off")
+
 
 class TableError(Exception):
     pass
@@ -104,11 +108,26 @@ def markdown(table):
     return "\n".join(rows) + "\n"
 
 
+def mismatch_table(table):
+    """Worst DNL and worst carry of every sample and range, raw against calibrated."""
+    rows = ["| range | sample | raw worst DNL | calibrated worst DNL | raw worst carry | calibrated worst carry |",
+            "| --- " * 6 + "|"]
+    for range_ma in RANGES:
+        for sample in range(1, SAMPLES + 1):
+            raw = table[("held_off", range_ma, sample)]
+            calibrated = table[("calibrated", range_ma, sample)]
+            rows.append(f"| {range_ma} mA | {sample} | {raw['dnl']:.3f} | {calibrated['dnl']:.3f} | "
+                        f"{raw['carry']:.3f} | {calibrated['carry']:.3f} |")
+        means = [np.mean([table[(variant, range_ma, k)][key] for k in range(1, SAMPLES + 1)])
+                 for key in ("dnl", "carry") for variant in MISMATCH_VARIANTS[::-1]]
+        rows.append(f"| {range_ma} mA | mean | " + " | ".join(f"{value:.3f}" for value in means) + " |")
+    return "\n".join(rows) + "\n"
+
+
 # Runs
 
-def run_variant(variant, work, jobs, options):
-    patch, corners = PLAN[variant]
-    copy = work / variant
+def prepare_copy(name, patch, work):
+    copy = work / name
     if copy.exists():
         shutil.rmtree(copy)
     ignore = shutil.ignore_patterns("build", ".git", "__pycache__", ".pytest_cache")
@@ -116,6 +135,12 @@ def run_variant(variant, work, jobs, options):
     if patch:
         subprocess.run(["patch", "-p1", "--forward", "-s", "-i", str(ROOT / patch)], cwd=copy, check=True)
     subprocess.run(["make", "-s", "netlists"], cwd=copy, check=True, stdout=subprocess.DEVNULL)
+    return copy
+
+
+def run_variant(variant, work, jobs, options):
+    patch, corners = PLAN[variant]
+    copy = prepare_copy(variant, patch, work)
     # one call for both ranges, because each signoff sim empties its output folder first
     ranges = ",".join(str(range_ma) for range_ma in RANGES)
     # signoff sim also exits non-zero for the model's rows that no ramp can meet yet, so a failed
@@ -126,9 +151,23 @@ def run_variant(variant, work, jobs, options):
                    cwd=copy, check=False, env=environment)
 
 
+def run_mismatch(variant, work, jobs, options):
+    """The mismatch samples at tt in both ranges, in a copy of its own."""
+    copy = prepare_copy(f"{variant}_mismatch", PLAN[variant][0], work)
+    ranges = ",".join(str(range_ma) for range_ma in RANGES)
+    environment = dict(os.environ, TS_LINEARITY_OPTIONS=options)
+    subprocess.run(["signoff", "sim", CONFIG, "linearity", "--corner", "tt", "--at", f"range_ma={ranges}",
+                    "--samples", str(SAMPLES), "-j", str(jobs)], cwd=copy, check=False, env=environment)
+
+
 def codes_file(work, variant, corner, range_ma):
     return (work / variant / "build/signoff/tinfoil_steer.sim.linearity/spec/linearity"
             / f"{corner}_range_ma_{range_ma:.1f}" / "codes.csv")
+
+
+def sample_codes_file(work, variant, range_ma, sample):
+    return (work / f"{variant}_mismatch" / "build/signoff/tinfoil_steer.sim.linearity/spec/linearity"
+            / f"tt_range_ma_{range_ma:.1f}_sample_{sample}" / "codes.csv")
 
 
 def collect(work):
@@ -141,6 +180,16 @@ def collect(work):
     return table
 
 
+def collect_mismatch(work):
+    table = {}
+    for variant in MISMATCH_VARIANTS:
+        for range_ma in RANGES:
+            for sample in range(1, SAMPLES + 1):
+                table[(variant, range_ma, sample)] = carry_figures(
+                    read_dnl(sample_codes_file(work, variant, range_ma, sample)))
+    return table
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", default=str(ROOT / "build/calibration"), help="folder for the copies")
@@ -150,24 +199,39 @@ def main(argv=None):
     parser.add_argument("--options", default="reltol=1e-4", help="ngspice options of every ramp")
     parser.add_argument("--collect-only", action="store_true", help="read the runs already made")
     parser.add_argument("--variant", action="append", choices=sorted(PLAN), help="run only these variants")
+    parser.add_argument("--part", choices=("corners", "mismatch", "both"), default="both",
+                        help="the corner table, the mismatch samples at tt, or both")
     args = parser.parse_args(argv)
     work = Path(args.work)
     work.mkdir(parents=True, exist_ok=True)
+    corners = args.part in ("corners", "both")
+    mismatch = args.part in ("mismatch", "both")
 
     if not args.collect_only:
-        for variant in args.variant or PLAN:
-            run_variant(variant, work, args.jobs, args.options)
+        if corners:
+            for variant in args.variant or PLAN:
+                run_variant(variant, work, args.jobs, args.options)
+        if mismatch:
+            for variant in MISMATCH_VARIANTS:
+                run_mismatch(variant, work, args.jobs, args.options)
     try:
-        table = collect(work)
+        table = collect(work) if corners else None
+        samples = collect_mismatch(work) if mismatch else None
     except TableError as error:
         print(f"calibration_effect: {error}", file=sys.stderr)
         return 2
 
-    text = markdown(table)
-    checks = acceptance(table)
-    text += "\n" + "\n".join(f"- {'met' if ok else 'MISSED'}: {line}" for ok, line in checks) + "\n"
-    (work / "table.md").write_text(text)
-    print(text)
+    checks = []
+    if table is not None:
+        checks = acceptance(table)
+        text = markdown(table)
+        text += "\n" + "\n".join(f"- {'met' if ok else 'MISSED'}: {line}" for ok, line in checks) + "\n"
+        (work / "table.md").write_text(text)
+        print(text)
+    if samples is not None:
+        text = mismatch_table(samples)
+        (work / "mismatch.md").write_text(text)
+        print(text)
     return 0 if all(ok for ok, _ in checks) else 1
 
 

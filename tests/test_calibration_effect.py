@@ -99,3 +99,34 @@ def test_garbled_codes_are_refused(tmp_path, text):
 def test_missing_codes_file_fails_the_table(tmp_path, capsys):
     assert ce.main(["--collect-only", "--work", str(tmp_path)]) == 2
     assert "cannot read" in capsys.readouterr().err
+
+
+def write_samples(work, worst):
+    """codes.csv of every sample, with worst[(variant, range_ma)] planted at code 77 of sample k as k times it."""
+    for variant in ce.MISMATCH_VARIANTS:
+        for range_ma in ce.RANGES:
+            for sample in range(1, ce.SAMPLES + 1):
+                path = ce.sample_codes_file(work, variant, range_ma, sample)
+                path.parent.mkdir(parents=True, exist_ok=True)
+                write_codes(path, planted([0.01] * 7, {77: sample * worst[(variant, range_ma)]}))
+
+
+def test_mismatch_table_keeps_raw_and_calibrated_apart(tmp_path):
+    worst = {("held_off", 1): 0.02, ("calibrated", 1): 0.01, ("held_off", 2): 0.03, ("calibrated", 2): 0.05}
+    write_samples(tmp_path, worst)
+    assert ce.main(["--collect-only", "--part", "mismatch", "--work", str(tmp_path)]) == 0
+    rows = [line.split(" | ") for line in (tmp_path / "mismatch.md").read_text().splitlines()]
+    sample_3 = [row for row in rows if row[0] == "| 2 mA" and row[1] == "3"][0]
+    assert float(sample_3[2]) == pytest.approx(0.09)
+    assert float(sample_3[3]) == pytest.approx(0.15)
+    mean_1 = [row for row in rows if row[0] == "| 1 mA" and row[1] == "mean"][0]
+    assert float(mean_1[2]) == pytest.approx(0.02 * 5.5, abs=1e-3)
+    assert float(mean_1[3]) == pytest.approx(0.01 * 5.5, abs=1e-3)
+    assert float(mean_1[4]) == pytest.approx(0.01)
+
+
+def test_missing_sample_fails_the_mismatch_table(tmp_path, capsys):
+    write_samples(tmp_path, {key: 0.02 for key in [(v, r) for v in ce.MISMATCH_VARIANTS for r in ce.RANGES]})
+    ce.sample_codes_file(tmp_path, "calibrated", 2, 7).unlink()
+    assert ce.main(["--collect-only", "--part", "mismatch", "--work", str(tmp_path)]) == 2
+    assert "sample_7" in capsys.readouterr().err
