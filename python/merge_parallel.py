@@ -44,9 +44,12 @@ def logical_lines(text):
 
 def parse_device(line_number, text):
     fields = text.split()
-    if len(fields) < 6:
-        raise NetlistError(f"line {line_number}: a device needs four nets and a model: {text[:60]!r}")
-    name, nets, model, rest = fields[0], fields[1:5], fields[5], fields[6:]
+    first = next((k for k, field in enumerate(fields) if "=" in field), len(fields))
+    name, nets, model, rest = fields[0], fields[1:first - 1], fields[first - 1], fields[first:]
+    wanted = (4,) if "fet" in model else (2, 3) if "res_" in model else ()
+    if len(nets) not in wanted:
+        raise NetlistError(f"line {line_number}: a MOS needs four nets, a resistor two or three, "
+                           f"then its model: {text[:60]!r}")
     parameters = OrderedDict()
     for field in rest:
         match = PARAMETER.match(field)
@@ -62,6 +65,8 @@ def parse_device(line_number, text):
     count = parameters.pop("m", 1.0)
     if parameters.pop("mult", count) != count or count != int(count) or count < 1:
         raise NetlistError(f"line {line_number}: device {name} has m and mult that differ or are not whole")
+    if len(nets) < 4 and any(key in parameters for key in JUNCTION):
+        raise NetlistError(f"line {line_number}: device {name} has junctions but no body")
     return name, nets, model, parameters, int(count)
 
 
@@ -76,15 +81,18 @@ def merge(text):
             continue
         name, nets, model, parameters, count = parse_device(line_number, stripped)
         read += count
-        drain, gate, source, body = nets
         if len(set(nets)) == 1:
             dropped += count
             continue
-        if source < drain:
-            drain, source = source, drain
-            parameters = OrderedDict((SWAPPED.get(key, key), value) for key, value in parameters.items())
+        # A MOS has its drain and source, a resistor its two ends, in either order.
+        if nets[-1 if len(nets) == 2 else 2] < nets[0]:
+            if len(nets) == 4:
+                nets = [nets[2], nets[1], nets[0], nets[3]]
+                parameters = OrderedDict((SWAPPED.get(key, key), value) for key, value in parameters.items())
+            else:
+                nets = [nets[1], nets[0], *nets[2:]]
         size = tuple(sorted((key, value) for key, value in parameters.items() if key not in JUNCTION))
-        key = (model, drain, gate, source, body, size)
+        key = (model, tuple(nets), size)
         if key not in groups:
             groups[key] = {"name": name, "count": 0, "junction": {k: 0.0 for k in JUNCTION}, "parameters": parameters}
             out.append(("device", key))
@@ -99,12 +107,13 @@ def merge(text):
             lines.append(item)
             continue
         group = groups[item]
-        model, drain, gate, source, body, size = item
+        model, nets, size = item
         count = group["count"]
-        fields = [group["name"], drain, gate, source, body, model]
+        fields = [group["name"], *nets, model]
         fields += [f"{key}={group['junction'][key] / count:.6g}" for key in JUNCTION if key in group["parameters"]]
         fields += [f"{key}={value:.6g}" for key, value in size]
-        fields += [f"m={count}", f"mult={count}"]
+        # The kit's resistors take no mult, and their mismatch is not drawn per unit.
+        fields += [f"m={count}", f"mult={count}"] if len(nets) == 4 else [f"m={count}"]
         lines.append(" ".join(fields))
     return "\n".join(lines) + "\n", read, len(groups), dropped
 

@@ -66,10 +66,42 @@ def test_counted_devices_add_up():
     "X9 a b c d sky130_fd_pr__pfet_01v8 w=one l=1",
     "X9 a b c d sky130_fd_pr__pfet_01v8 w=1 l=1 m=2 mult=3",
     "X9 a b c d sky130_fd_pr__pfet_01v8 w=1 l=1 junk",
+    "X9 a b c d sky130_fd_pr__res_generic_po w=1 l=1",
+    "X9 a sky130_fd_pr__res_generic_po w=1 l=1",
+    "X9 a b sky130_fd_pr__res_generic_po w=1 l=1 ad=1",
+    "X9 a b c d sky130_fd_pr__cap_mim_m3_1 w=1 l=1",
 ])
 def test_garbled_devices_are_refused(line):
     with pytest.raises(mp.NetlistError):
         mp.merge(CELL.replace(".ends", line + "\n.ends"))
+
+
+DECAP = """* extracted
+.subckt decap vdd vss
+X0 vss vdd vss vss sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.29 as=9.5k ps=66.9k w=20 l=4
+X1 vss damp vss vss sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.29 as=0 ps=0 w=20 l=4
+X2 vss vdd vss vss sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.29 as=0 ps=0 w=20 l=4
+X3 vdd damp sky130_fd_pr__res_generic_po w=48 l=11.15
+X4 damp vdd sky130_fd_pr__res_generic_po w=48 l=11.15
+X5 vdd damp sky130_fd_pr__res_generic_po w=48 l=11.15
+X6 vdd damp sky130_fd_pr__res_generic_po w=24 l=11.15
+X7 vdd vss sky130_fd_pr__res_generic_po w=48 l=11.15
+Cw0 damp vss 11.3p
+.ends
+"""
+
+
+def test_parallel_resistors_merge_in_either_direction():
+    merged, read, kept, dropped = mp.merge(DECAP)
+    assert (read, kept, dropped) == (8, 5, 0)
+    resistors = [fields for fields in instances(merged) if "sky130_fd_pr__res_generic_po" in fields]
+    assert sorted(fields[1:3] for fields in resistors) == [["damp", "vdd"]] * 2 + [["vdd", "vss"]]
+    three = [fields for fields in resistors if "w=48" in fields and "damp" in fields]
+    assert len(three) == 1 and "m=3" in three[0]
+    assert not any(field.startswith("mult=") for fields in resistors for field in fields)
+    capacitors = [fields for fields in instances(merged) if "nfet" in fields[5]]
+    assert sorted((fields[2], fields[-2]) for fields in capacitors) == [("damp", "m=1"), ("vdd", "m=2")]
+    assert "Cw0 damp vss 11.3p" in merged
 
 
 def test_command_line(tmp_path, capsys):
