@@ -29,16 +29,16 @@ class MeasureError(Exception):
 
 # Reading
 
-def read_wave(path, needed_columns=None):
+def read_wave(path, needed_columns=None, scale="time"):
     lines, header = _read_lines(path)
     names = lines[header].split()
-    if names[0].lower() != "time":
-        raise MeasureError(f"{path}: the first column is {names[0]!r}, not time "
+    if names[0].lower() != scale:
+        raise MeasureError(f"{path}: the first column is {names[0]!r}, not {scale} "
                            "(write it with wr_singlescale and wr_vecnames set)")
 
     data = _parse_rows(path, lines, header)
     if data.shape[0] < 2:
-        raise MeasureError(f"{path} holds a single time point")
+        raise MeasureError(f"{path} holds a single {scale} point")
 
     bad = np.flatnonzero(~np.isfinite(data).all(axis=1))
     if bad.size:
@@ -46,12 +46,13 @@ def read_wave(path, needed_columns=None):
     time = data[:, 0]
     bad = np.flatnonzero(np.diff(time) <= 0)
     if bad.size:
-        raise MeasureError(f"{path}: time does not increase after {time[bad[0]]:.6g} s (data row {bad[0] + 1})")
+        unit = "s" if scale == "time" else "Hz"
+        raise MeasureError(f"{path}: {scale} does not increase after {time[bad[0]]:.6g} {unit} (data row {bad[0] + 1})")
 
     index = {}
     for column, name in enumerate(names):
         index.setdefault(name.lower(), column)
-    wanted = names if needed_columns is None else ["time", *needed_columns]
+    wanted = names if needed_columns is None else [scale, *needed_columns]
     missing = [name for name in wanted if name.lower() not in index]
     if missing:
         raise MeasureError(f"{path} has no column {', '.join(missing)} (it has {' '.join(names)})")
@@ -385,6 +386,31 @@ def measure_steps(t, vdiff, rises, falls, hold=None, lsb=None, final=None):
     return Steps(rise, fall, feedthrough, lsb)
 
 
+# Supply bounce
+
+def peak_to_peak(t, high, low, start=None, end=None):
+    """Peak-to-peak of high - low over [start, end], the whole record by default."""
+    t = np.asarray(t, dtype=float)
+    difference = np.asarray(high, dtype=float) - np.asarray(low, dtype=float)
+    start = t[0] if start is None else start
+    end = t[-1] if end is None else end
+    if not t[0] <= start < end <= t[-1]:
+        raise MeasureError(f"the bounce window {start * 1e9:.4g} to {end * 1e9:.4g} ns is not inside the data")
+    inside = (t > start) & (t < end)
+    values = np.concatenate(([np.interp(start, t, difference)], difference[inside],
+                             [np.interp(end, t, difference)]))
+    return float(values.max() - values.min())
+
+
+def parse_bounce(spec):
+    """NAME=HIGH,LOW from the command line, such as vddd=v(vddd),v(xh.vssd)."""
+    name, _, columns = spec.partition("=")
+    high, _, low = columns.partition(",")
+    if not name or not high or not low or not re.fullmatch(r"\w+", name):
+        raise MeasureError(f"--bounce takes NAME=HIGH,LOW, not {spec!r}")
+    return name, high, low
+
+
 # Function
 
 @dataclass
@@ -507,6 +533,89 @@ def means_record(means, first, updates):
     return means["outp"][chosen] - means["outn"][chosen]
 
 
+# Supply resonance
+
+@dataclass
+class Resonance:
+    frequency: float
+    q: float
+    peak_ohm: float
+    peak_frequency: float
+
+    def figures(self, name=None):
+        suffix = f"_{name}" if name else ""
+        return [(f"resonance{suffix}_mhz", self.frequency / 1e6), (f"q{suffix}", self.q),
+                (f"impedance_peak{suffix}_ohm", self.peak_ohm),
+                (f"impedance_peak{suffix}_mhz", self.peak_frequency / 1e6)]
+
+
+def fit_impedance(freq, z, order, passes=20):
+    """Poles, residues and worst relative error of a rational fit of z over freq.
+
+    The fit is linear in the coefficients once z is multiplied by the denominator, and each pass
+    weights the rows by the last denominator (Sanathanan and Koerner), so the error that is
+    minimised tends to the true relative error.
+    """
+    freq = np.asarray(freq, dtype=float)
+    z = np.asarray(z, dtype=complex)
+    if len(freq) < 4 * order:
+        raise MeasureError(f"{len(freq)} points are too few for a fit of order {order}")
+    scale = 2 * np.pi * np.sqrt(freq[0] * freq[-1])
+    s = 2j * np.pi * freq / scale
+    weight = np.ones(len(s))
+    for _ in range(passes):
+        matrix = np.column_stack([-z * s**k for k in range(1, order + 1)] + [s**k for k in range(order + 1)])
+        matrix = matrix / weight[:, None]
+        target = z / weight
+        solution = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                   np.concatenate([target.real, target.imag]), rcond=None)[0]
+        denominator = np.concatenate([[1.0], solution[:order]])[::-1]
+        numerator = solution[order:][::-1]
+        weight = np.abs(np.polyval(denominator, s))
+    poles = np.roots(denominator)
+    residues = np.polyval(numerator, poles) / np.polyval(np.polyder(denominator), poles)
+    error = np.max(np.abs(np.polyval(numerator, s) / np.polyval(denominator, s) - z) / np.abs(z))
+    return poles * scale, residues * scale, error
+
+
+def dominant_resonance(freq, z, highest_order=8, highest=1e9, tolerance=0.005, share=0.25):
+    """Frequency and Q of the complex pole pair that raises the largest impedance peak.
+
+    The fit takes the lowest order that meets the tolerance, because a larger one adds pole and
+    zero pairs that fit nothing. A pair's own peak is its residue over its damping. A pair whose
+    peak is under share of the largest impedance (the board's decoupling ringing with its own
+    inductance, seen through the pins) raises no peak of its own, and with no other pair the
+    network is overdamped: Q is given as 0.5 at the frequency of the largest impedance.
+    """
+    freq = np.asarray(freq, dtype=float)
+    z = np.asarray(z, dtype=complex)
+    if np.any(freq <= 0) or np.any(np.abs(z) == 0):
+        raise MeasureError("the impedance needs positive frequencies and no zero values")
+    for order in range(2, highest_order + 1):
+        poles, residues, error = fit_impedance(freq, z, order)
+        if error <= tolerance:
+            break
+    else:
+        raise MeasureError(f"a fit of order {highest_order} still misses the impedance by {error:.2%}")
+    peak = int(np.argmax(np.abs(z)))
+    largest = float(abs(z[peak]))
+    pairs = [(abs(r) / -p.real, p) for p, r in zip(poles, residues)
+             if p.imag > 0 and p.real < 0 and abs(p) <= 2 * np.pi * highest and abs(r) / -p.real >= share * largest]
+    if not pairs:
+        return Resonance(float(freq[peak]), 0.5, largest, float(freq[peak]))
+    _, pole = max(pairs, key=lambda pair: pair[0])
+    return Resonance(abs(pole) / (2 * np.pi), abs(pole) / (-2 * pole.real), largest, float(freq[peak]))
+
+
+def parse_impedance(spec):
+    """NAME=REAL,IMAGINARY from the command line, such as vddd=zre_d,zim_d."""
+    name, _, columns = spec.partition("=")
+    real, _, imaginary = columns.partition(",")
+    if not real or not imaginary or not re.fullmatch(r"\w*", name):
+        raise MeasureError(f"--impedance takes NAME=REAL,IMAGINARY, not {spec!r}")
+    return name, real, imaginary
+
+
 # Run checks
 
 # d_cosim reports its faults as warnings, or stops the logic without any message that says Error
@@ -597,7 +706,9 @@ def _check_columns(args):
 
 def _step(args):
     explicit = bool(args.rise_ns or args.fall_ns)
+    bounces = [parse_bounce(spec) for spec in args.bounce or []]
     columns = [args.outp, args.outn] + ([] if explicit else [args.clk]) + _check_columns(args)
+    columns += [column for _, high, low in bounces for column in (high, low)]
     wave = read_wave(_run_path(args.wave), columns)
     _run_checks(args, wave)
     vdiff = _differential(wave, args)
@@ -610,7 +721,10 @@ def _step(args):
     hold = None if args.hold_ns is None else args.hold_ns * 1e-9
     lsb = None if args.lsb_mv is None else args.lsb_mv * 1e-3
     final = None if args.final_ns is None else tuple(offset * 1e-9 for offset in args.final_ns)
-    return measure_steps(wave["time"], vdiff, rises, falls, hold, lsb, final).figures()
+    figures = measure_steps(wave["time"], vdiff, rises, falls, hold, lsb, final).figures()
+    for name, high, low in bounces:
+        figures.append((f"bounce_{name}_mv", 1e3 * peak_to_peak(wave["time"], wave[high], wave[low])))
+    return figures
 
 
 def _calibrated(args):
@@ -642,6 +756,18 @@ def _sfdr(args):
     if args.csv:
         _write_csv(args.csv, *result.table())
     return result.figures()
+
+
+def _resonance(args):
+    impedances = [parse_impedance(spec) for spec in args.impedance or ["=zre,zim"]]
+    columns = [column for _, real, imaginary in impedances for column in (real, imaginary)]
+    sweep = read_wave(_run_path(args.wave), columns, scale="frequency")
+    figures = []
+    for name, real, imaginary in impedances:
+        impedance = sweep[real] + 1j * sweep[imaginary]
+        result = dominant_resonance(sweep["frequency"], impedance, args.highest_order, args.highest_mhz * 1e6)
+        figures += result.figures(name)
+    return figures
 
 
 def _parser():
@@ -680,6 +806,8 @@ def _parser():
     step.add_argument("--lsb-mv", type=float, help="LSB for the band (default: measured swing / 255)")
     step.add_argument("--final-ns", type=float, nargs=2, metavar=("START", "END"),
                       help="window of the settled value, after each edge (default: the last fifth of the hold)")
+    step.add_argument("--bounce", action="append", metavar="NAME=HIGH,LOW",
+                      help="print the peak-to-peak of column HIGH less column LOW over the record as bounce_NAME_mv")
     step.set_defaults(run=_step)
 
     calibrated = commands.add_parser("calibrated", parents=[common, checks],
@@ -703,6 +831,15 @@ def _parser():
     spectrum.add_argument("--period-ns", type=float, default=UPDATE_NS, help="update period")
     spectrum.add_argument("--csv", help="per-bin table")
     spectrum.set_defaults(run=_sfdr)
+
+    resonance = commands.add_parser("resonance", help="resonance and Q of a supply impedance from an .ac sweep")
+    resonance.add_argument("--wave", default="impedance.txt",
+                           help="wrdata file of the sweep; a relative path is taken in $SIGNOFF_DIR when that is set")
+    resonance.add_argument("--impedance", action="append", metavar="NAME=REAL,IMAGINARY",
+                           help="columns of one impedance, whose figures end in _NAME (default: =zre,zim, no name)")
+    resonance.add_argument("--highest-order", type=int, default=8, help="highest order of the rational fit")
+    resonance.add_argument("--highest-mhz", type=float, default=1000.0, help="highest resonance counted")
+    resonance.set_defaults(run=_resonance)
     return parser
 
 

@@ -666,3 +666,145 @@ def test_missing_means_file_is_refused(tmp_path, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "absent.txt" in captured.err
+
+
+# Supply bounce
+
+def bounce_columns(t, rail=8e-3, ground=3e-3):
+    """A supply ringing by rail and its ground by ground, in antiphase: the difference swings
+    2 * (rail + ground) peak to peak."""
+    ring = np.where((t > 20 * NS) & (t < 40 * NS), np.sin(2 * np.pi * t / (5 * NS)), 0.0)
+    return {"v(vddd)": VDD + rail * ring, "v(xh.vssd)": -ground * ring,
+            "v(vdda)": VDD + 0.5 * rail * ring, "v(xh.vssa)": 0.5 * ground * ring}
+
+
+def test_bounce_is_the_peak_to_peak_of_supply_less_ground():
+    t = np.linspace(0, 60 * NS, 60001)
+    columns = bounce_columns(t)
+    swing = tm.peak_to_peak(t, columns["v(vddd)"], columns["v(xh.vssd)"])
+    assert swing == pytest.approx(2 * 11e-3, rel=2e-3)
+    # a ground that moves with its supply is no bounce
+    assert tm.peak_to_peak(t, columns["v(vdda)"], columns["v(xh.vssa)"]) == pytest.approx(2 * 2.5e-3, rel=2e-3)
+
+
+def test_bounce_window_excludes_what_lies_outside():
+    t = np.linspace(0, 60 * NS, 60001)
+    high = np.where((t > 40 * NS) & (t < 41 * NS), VDD + 0.1, VDD)
+    assert tm.peak_to_peak(t, high, 0 * t, 0, 30 * NS) == 0.0
+    assert tm.peak_to_peak(t, high, 0 * t) == pytest.approx(0.1)
+    with pytest.raises(tm.MeasureError, match="not inside"):
+        tm.peak_to_peak(t, high, 0 * t, 10 * NS, 70 * NS)
+
+
+def test_step_prints_each_bounce(tmp_path, capsys):
+    t, vdiff, clock, _ = first_order_steps("rise first", 0.25 * NS, 0.4 * NS)
+    columns = {**output_columns(vdiff), "v(clk)": clock, **bounce_columns(t, 8e-3, 3e-3)}
+    wave = write_wave(tmp_path / "wave.txt", t, columns)
+    assert tm.main(["step", "--wave", str(wave), "--rise-ns", "10", "--fall-ns", "50",
+                    "--bounce", "vddd=v(vddd),v(xh.vssd)", "--bounce", "vdda=v(vdda),v(xh.vssa)"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["bounce_vddd_mv"] == pytest.approx(22.0, rel=0.01)
+    assert found["bounce_vdda_mv"] == pytest.approx(5.0, rel=0.01)
+
+
+@pytest.mark.parametrize("spec", ["vddd=v(vddd),v(nowhere)", "vddd=v(vddd)", "=v(vddd),v(xh.vssd)"])
+def test_bad_bounce_is_refused(spec, tmp_path, capsys):
+    t, vdiff, clock, _ = first_order_steps("rise first", 0.25 * NS, 0.4 * NS)
+    wave = write_wave(tmp_path / "wave.txt", t, {**output_columns(vdiff), **bounce_columns(t)})
+    assert tm.main(["step", "--wave", str(wave), "--rise-ns", "10", "--fall-ns", "50", "--bounce", spec]) == 2
+    assert " = " not in capsys.readouterr().out
+
+
+# Supply resonance
+
+PINS_NH = 2.0
+
+
+def sweep(points=300):
+    return np.logspace(6, np.log10(3e9), points)
+
+
+def tank(freq, capacitance, series=0.2, inductance=PINS_NH * 1e-9):
+    """Pins (L and R in series) across a plain capacitor: Q = sqrt(L / C) / R exactly."""
+    s = 2j * np.pi * freq
+    return 1 / (1 / (s * inductance + series) + s * capacitance)
+
+
+def write_sweep(path, freq, z):
+    data = np.column_stack([freq, z.real, z.imag])
+    np.savetxt(path, data, fmt="%.15e", header="frequency zre zim", comments="")
+    return path
+
+
+def test_resonance_of_a_plain_tank():
+    result = tm.dominant_resonance(sweep(), tank(sweep(), 1e-9))
+    assert result.frequency == pytest.approx(1 / (2 * np.pi * np.sqrt(2e-9 * 1e-9)), rel=1e-3)
+    assert result.q == pytest.approx(np.sqrt(2e-9 / 1e-9) / 0.2, rel=1e-3)
+    assert result.peak_ohm == pytest.approx(abs(tank(sweep(), 1e-9)).max())
+
+
+def test_resonance_of_a_damped_decap_matches_its_poles():
+    # 200 pF direct and 800 pF through 2.5 ohm: the poles are the roots of
+    # (sL + r)(s C1 (1 + s R C2) + s C2) + 1 + s R C2
+    freq = sweep()
+    s = 2j * np.pi * freq
+    direct, damped, series = 200e-12, 800e-12, 2.5
+    z = 1 / (1 / (s * 2e-9 + 0.2) + s * direct + 1 / (series + 1 / (s * damped)))
+    roots = np.roots(np.polyadd(np.polymul([2e-9, 0.2], [series * direct * damped, direct + damped, 0]),
+                                [series * damped, 1]))
+    pole = roots[np.argmax(roots.imag)]
+    result = tm.dominant_resonance(freq, z)
+    assert result.frequency == pytest.approx(abs(pole) / (2 * np.pi), rel=1e-3)
+    assert result.q == pytest.approx(abs(pole) / (-2 * pole.real), rel=1e-3)
+    assert 0.65 < result.q < 0.8
+
+
+@pytest.mark.parametrize("larger", ["low", "high"])
+def test_the_larger_peak_is_the_resonance(larger):
+    # Two tanks in series: 1 nF at 0.1 ohm peaks at 20 ohm near 113 MHz, 100 pF at 0.5 ohm at
+    # 40 ohm near 356 MHz. Scaling one tank by four makes its peak the larger one.
+    freq = sweep(400)
+    low, high = tank(freq, 1e-9, 0.1), tank(freq, 100e-12, 0.5)
+    z = 4 * low + high if larger == "low" else low + 4 * high
+    result = tm.dominant_resonance(freq, z)
+    expected = 1e-9 if larger == "low" else 100e-12
+    assert result.frequency == pytest.approx(1 / (2 * np.pi * np.sqrt(2e-9 * expected)), rel=1e-3)
+
+
+def test_overdamped_network_reads_half():
+    freq = sweep()
+    s = 2j * np.pi * freq
+    z = 1 / (1 / (s * 2e-9 + 0.2) + 1 / (5.0 + 1 / (s * 1e-9)))
+    result = tm.dominant_resonance(freq, z)
+    assert result.q == 0.5
+    assert result.peak_ohm == pytest.approx(abs(z).max())
+
+
+def test_resonance_cli_prints_figures(tmp_path, capsys):
+    write_sweep(tmp_path / "impedance.txt", sweep(), tank(sweep(), 500e-12, 0.5))
+    assert tm.main(["resonance", "--wave", str(tmp_path / "impedance.txt")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["resonance_mhz"]) == pytest.approx(159.15, rel=1e-3)
+    assert float(printed["q"]) == pytest.approx(4.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["missing", "time scale", "garbled", "zero"])
+def test_bad_sweep_is_refused(case, tmp_path, capsys):
+    path = tmp_path / "impedance.txt"
+    if case == "time scale":
+        path.write_text("time zre zim\n0 1 0\n1e-9 1 0\n")
+    elif case == "garbled":
+        write_sweep(path, sweep(), tank(sweep(), 1e-9))
+        path.write_text(path.read_text().replace("e+06", "e+0x", 1))
+    elif case == "zero":
+        write_sweep(path, sweep(), 0 * tank(sweep(), 1e-9))
+    assert tm.main(["resonance", "--wave", str(path)]) == 2
+    assert capsys.readouterr().out == ""
+
+
+def test_a_fit_that_misses_is_refused():
+    freq = sweep()
+    rng = np.random.default_rng(3)
+    z = tank(freq, 1e-9) * (1 + 0.2 * rng.standard_normal(len(freq)))
+    with pytest.raises(tm.MeasureError, match="misses"):
+        tm.dominant_resonance(freq, z)
