@@ -5,30 +5,12 @@
 + vdd=1.8 range_ma=2 tramp=10n trst=40n trange=1 tclk=0 rboard=0.5
 
 * board supplies
-* Each supply ramps from zero through the regulator's output resistance rboard and is decoupled on
-* the board by 200 pF with its own 0.5 nH and 0.1 ohm.
+* Each supply ramps from zero through the regulator's output resistance rboard.
 Vsa nsa 0 PWL(0 0 {tramp} {vdd})
 Rsa nsa bsa {rboard}
-Lba bsa nba 0.5n
-Rba nba mba 0.1
-Cba mba 0 200p
 Vsd nsd 0 PWL(0 0 {tramp} {vdd})
 Rsd nsd bsd {rboard}
-Lbd bsd nbd 0.5n
-Rbd nbd mbd 0.1
-Cbd mbd 0 200p
-
-* package
-* 1 nH and 0.1 ohm in every supply and ground pin. The two grounds return separately to the
-* board's ground, node 0, which also holds the loads and every source.
-Lpa bsa pa 1n
-Rpa pa vdda 0.1
-Lpsa vssa psa 1n
-Rpsa psa 0 0.1
-Lpd bsd pd 1n
-Rpd pd vddd 0.1
-Lpsd vssd psd 1n
-Rpsd psd 0 0.1
+Xpkg bsa bsd vdda vssa vddd vssd ts_package
 
 * reset
 * rst_n stays low until both supplies are above 1.7 V.
@@ -78,3 +60,28 @@ Cl0 class0 0 5f
 Cl1 class1 0 5f
 Clf class_flag 0 5f
 .ends ts_harness
+
+* board decoupling and package, from the regulator's side of each board supply to the die
+.subckt ts_package bsa bsd vdda vssa vddd vssd
+
+* board decoupling
+* 200 pF on each supply with its own 0.5 nH and 0.1 ohm
+Lba bsa nba 0.5n
+Rba nba mba 0.1
+Cba mba 0 200p
+Lbd bsd nbd 0.5n
+Rbd nbd mbd 0.1
+Cbd mbd 0 200p
+
+* package
+* 1 nH and 0.1 ohm in every supply and ground pin. The two grounds return separately to the
+* board's ground, node 0, which also holds the loads and every source.
+Lpa bsa pa 1n
+Rpa pa vdda 0.1
+Lpsa vssa psa 1n
+Rpsa psa 0 0.1
+Lpd bsd pd 1n
+Rpd pd vddd 0.1
+Lpsd vssd psd 1n
+Rpsd psd 0 0.1
+.ends ts_package
