@@ -21,18 +21,21 @@ build/hd/sky130_fd_sc_hd.spice:
 	@mkdir -p $(@D)
 	ln -sf $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
 
-# extracted: Magic's capacitance-only extraction of the drawn array, as signoff makes it, with
+# extracted: Magic's capacitance-only extraction of each drawn block, as signoff makes it, with
 # parallel devices merged and the shorted dummies dropped (python/merge_parallel.py). Every bench
-# simulates this netlist in place of the array's schematic.
-extracted: build/extracted/ts_unary_array.merged.spice
+# simulates these netlists in place of the schematics.
+DRAWN := ts_unary_array ts_decap
+extracted: $(addprefix build/extracted/,$(addsuffix .merged.spice,$(DRAWN)))
 
 # signoff extract refuses a configuration whose extracted file does not exist yet, so it reads a
-# copy of the array's configuration without that key.
-build/extracted/ts_unary_array.merged.spice: build/layout/ts_unary_array.gds build/lvs/ts_unary_array.spice python/merge_parallel.py
+# copy of the block's configuration without that key.
+build/extracted/ts_unary_array.merged.spice: build/lvs/ts_unary_array.spice
+build/extracted/ts_decap.merged.spice: build/xschem/ts_decap.spice
+build/extracted/%.merged.spice: build/layout/%.gds signoff/%.toml python/merge_parallel.py
 	@mkdir -p $(@D)
-	sed '/^extracted = /d' signoff/ts_unary_array.toml > build/extracted/ts_unary_array_magic.toml
-	signoff extract build/extracted/ts_unary_array_magic.toml ts_unary_array
-	$(PYTHON) python/merge_parallel.py build/extracted/ts_unary_array.spice $@
+	sed '/^extracted = /d' signoff/$*.toml > build/extracted/$*_magic.toml
+	signoff extract build/extracted/$*_magic.toml $*
+	$(PYTHON) python/merge_parallel.py build/extracted/$*.spice $@
 
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
@@ -84,27 +87,27 @@ crossings: netlists
 calibration-effect:
 	$(PYTHON) python/calibration_effect.py --jobs $(JOBS)
 
-# layout: the drawn unary array and the schematic that LVS holds it to. Magic drops
+# layout: the drawn blocks and the schematics that LVS holds them to. Magic drops
 # to its prompt on a Tcl error, so stdin is closed and the old GDS is removed first.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
 .PHONY: layout layout-plot
 
-layout: build/layout/ts_unary_array.gds build/lvs/ts_unary_array.spice
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN))) build/lvs/ts_unary_array.spice build/xschem/ts_decap.spice
 
-build/layout/ts_unary_array.gds: layout/ts_unary_array.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/ts_unary_array.log 2>&1
-	@test -s $@ || { tail -20 build/layout/ts_unary_array.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 # The array's schematic in one file with its cell, for LVS and for --schematic runs
 build/lvs/ts_unary_array.spice: build/xschem/ts_cell_unary.spice spice/ts_unary_array.spice
 	@mkdir -p $(@D)
 	{ echo '* ts_unary_array and ts_cell_unary'; cat build/xschem/ts_cell_unary.spice spice/ts_unary_array.spice; } > $@
 
-layout-plot: doc/ts_unary_array.png
+layout-plot: $(addprefix doc/,$(addsuffix .png,$(DRAWN)))
 
-doc/ts_unary_array.png: build/layout/ts_unary_array.gds layout/plot.py
+doc/%.png: build/layout/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@

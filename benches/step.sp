@@ -1,5 +1,5 @@
 * step: full-scale steps in the 2 mA range, rising and falling, after calibration
-* The leaf netlists are included for the drawn array's own configuration, which lists only the array.
+* The leaf netlists are included for the drawn blocks' own configurations, which list only their block.
 .include $ROOT/build/hd/sky130_fd_sc_hd.spice
 .include $ROOT/build/xschem/ts_bias.spice
 .include $ROOT/build/xschem/ts_cell_binary.spice
@@ -8,6 +8,7 @@
 .include $ROOT/build/xschem/ts_pnp_ref.spice
 .include $ROOT/build/xschem/ts_pmos_sensor.spice
 .include $ROOT/build/xschem/ts_rgc_comparator.spice
+.include $ROOT/build/xschem/ts_decap.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/spice/ts_unary_array.spice
 .include $ROOT/spice/ts_core.spice
@@ -16,8 +17,10 @@
 * cost more than the steps. The pulse drivers latch its outputs at the clock edge.
 .include $ROOT/build/logic/ts_cal_logic_cosim.spice
 
+* The board source's resistance is a condition, so that a run can show the damping on a stiff board.
+.param rboard=0.5
 Xh nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 outp outn cal_done class0 class1 class_flag vdda vddd ts_harness
-+ vdd={vdd} range_ma=2
++ vdd={vdd} range_ma=2 rboard={rboard}
 
 * code 255 from the clock edge at 500 ns, code 0 again from 520 ns; the updates from 510 and
 * 530 ns carry no data change and give the settled values
@@ -30,7 +33,7 @@ Vd5 nd5 0 PWL(0 0 497.45n 0 497.55n {vdd} 517.45n {vdd} 517.55n 0)
 Vd6 nd6 0 PWL(0 0 497.45n 0 497.55n {vdd} 517.45n {vdd} 517.55n 0)
 Vd7 nd7 0 PWL(0 0 497.45n 0 497.55n {vdd} 517.45n {vdd} 517.55n 0)
 
-.save v(outp) v(outn) v(cal_done) v(xh.half)
+.save v(outp) v(outn) v(cal_done) v(xh.half) v(vddd) v(xh.vssd) v(vdda) v(xh.vssa)
 .control
 set num_threads=1
 * ngspice drops trtol from 7 to 1 for the whole circuit once it holds an XSPICE device.
@@ -39,6 +42,6 @@ option method=gear klu
 tran 50p 540n 467n 100p uic
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(outp) v(outn) v(cal_done) v(xh.half)
+wrdata wave.txt v(outp) v(outn) v(cal_done) v(xh.half) v(vddd) v(xh.vssd) v(vdda) v(xh.vssa)
 .endc
 .end

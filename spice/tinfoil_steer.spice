@@ -26,4 +26,8 @@ Xcore vdda vssa vddd vssd clk d0 d1 d2 d3 d4 d5 d6 d7
 + pulse0 pulse1 pulse2 pulse3 pulse4 pulse5 pulse6 step0 step1 step2 dirp dirn vbp vcp outp outn
 + tnext0 tnext1 tnext2 tnext3 tnext4 tnext5 tnext6 tnown0 tnown1 tnown2 tnown3 tnown4 tnown5 tnown6
 + ts_core
+
+* supply decoupling, one leaf for each domain
+Xdecapd vddd vssd ts_decap
+Xdecapa vdda vssa ts_decap
 .ends tinfoil_steer
