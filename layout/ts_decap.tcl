@@ -14,8 +14,8 @@ set fingers 96
 set direct_rows 2
 set damped_rows 15
 set resistors 4
-set resistor_width 48
-set resistor_length 11.15
+set resistor_width 96
+set resistor_length 20.3
 
 set pitch 4.29
 set row_pitch 21.8

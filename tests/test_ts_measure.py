@@ -780,12 +780,42 @@ def test_overdamped_network_reads_half():
     assert result.peak_ohm == pytest.approx(abs(z).max())
 
 
+def test_board_ringing_seen_through_the_pins_is_no_resonance():
+    # 244 pF direct and 1826 pF through 1.4 ohm are overdamped with the pins, while the board's
+    # 200 pF rings with its own 0.5 nH through 0.5 ohm near 500 MHz at Q near 3
+    freq = sweep(400)
+    s = 2j * np.pi * freq
+    board = 1 / (1 / (s * 0.5e-9 + 0.1 + 1 / (s * 200e-12)) + 1 / 0.5)
+    decap = 1 / (s * 244e-12 + 1 / (1.4 + 1 / (s * 1826e-12)))
+    z = 1 / (1 / (s * 2e-9 + 0.2 + board) + 1 / decap)
+    result = tm.dominant_resonance(freq, z)
+    assert result.q == 0.5
+    assert result.frequency == pytest.approx(freq[np.argmax(abs(z))])
+    assert result.frequency < 300e6
+
+
 def test_resonance_cli_prints_figures(tmp_path, capsys):
     write_sweep(tmp_path / "impedance.txt", sweep(), tank(sweep(), 500e-12, 0.5))
     assert tm.main(["resonance", "--wave", str(tmp_path / "impedance.txt")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["resonance_mhz"]) == pytest.approx(159.15, rel=1e-3)
     assert float(printed["q"]) == pytest.approx(4.0, rel=1e-3)
+
+
+def test_resonance_cli_names_each_impedance(tmp_path, capsys):
+    freq = sweep()
+    low, high = tank(freq, 1e-9, 0.5), tank(freq, 250e-12, 0.5)
+    data = np.column_stack([freq, low.real, low.imag, high.real, high.imag])
+    np.savetxt(tmp_path / "impedance.txt", data, fmt="%.15e", header="frequency zre_d zim_d zre_a zim_a", comments="")
+    assert tm.main(["resonance", "--wave", str(tmp_path / "impedance.txt"),
+                    "--impedance", "vddd=zre_d,zim_d", "--impedance", "vdda=zre_a,zim_a"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["resonance_vddd_mhz"]) == pytest.approx(112.54, rel=1e-3)
+    assert float(printed["resonance_vdda_mhz"]) == pytest.approx(225.08, rel=1e-3)
+    assert float(printed["q_vddd"]) == pytest.approx(np.sqrt(2) / 0.5, rel=1e-3)
+    assert float(printed["q_vdda"]) == pytest.approx(np.sqrt(8) / 0.5, rel=1e-3)
+    assert tm.main(["resonance", "--wave", str(tmp_path / "impedance.txt"), "--impedance", "vddd=zre_d"]) == 2
+    assert tm.main(["resonance", "--wave", str(tmp_path / "impedance.txt"), "--impedance", "vddd=zre_x,zim_d"]) == 2
 
 
 @pytest.mark.parametrize("case", ["missing", "time scale", "garbled", "zero"])
