@@ -1,5 +1,6 @@
 * step: full-scale steps in the 2 mA range, rising and falling, after calibration
 * The leaf netlists are included for the drawn blocks' own configurations, which list only their block.
+* The array comes as its merged extraction, since the decoupling's configuration does not list it.
 .include $ROOT/build/hd/sky130_fd_sc_hd.spice
 .include $ROOT/build/xschem/ts_bias.spice
 .include $ROOT/build/xschem/ts_cell_binary.spice
@@ -10,7 +11,7 @@
 .include $ROOT/build/xschem/ts_rgc_comparator.spice
 .include $ROOT/build/xschem/ts_decap.spice
 .include $ROOT/benches/harness.spice
-.include $ROOT/spice/ts_unary_array.spice
+.include $ROOT/build/extracted/ts_unary_array.merged.spice
 .include $ROOT/spice/ts_core.spice
 .include $ROOT/spice/tinfoil_steer.spice
 * The logic runs as its gates in Icarus (make logic-cosim), because its calibration count would
