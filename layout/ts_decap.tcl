@@ -63,7 +63,7 @@ for {set row 0} {$row < $rows} {incr row} {
     ptap [expr {-$half - 0.5}] [expr {$y - 11.04}] [expr {$half + 0.5}] [expr {$y - 10.75}]
 
     # Each gate's contact pad goes up to a third-metal strap along the row's edge, because
-    # first metal along 412 um would put near 100 ohm in series with the row's 50 pF.
+    # first metal along 412 um would put near 100 ohm in series with the row's 61 pF.
     if {$row < $direct_rows} {
         set left [expr {-$half - 4.0}]
         set right [expr {$half + 1.0}]

@@ -20,9 +20,9 @@ build/exp/CONFIG.toml step --corner tt --schematic`, copies not kept):
 | direct share doubled, same area | 244 pF | 791 pF | 0.112 LSB | 3.5 mV | up to 0.96 (ss_hot, board at 0 ohm) |
 | direct share eight times | 976 pF | 913 pF | 0.100 LSB | 1.1 mV | not run |
 
-Doubling the direct share within the same area brings the falling edge down, but with only 3.2
-times as much capacitance behind Rdamp the supply resonance is no longer damped (Q up to 0.96
-at ss_hot and 0.91 at ff_cold), so it fails its own rows. Eight times the direct share, which would almost
-double the leaf, leaves 0.09 to 0.1 LSB at the rising edge from the common-mode ringing. The leaf
-is therefore kept as drawn. The aim needs less charge at the falling edge in the drivers (their
-clkb inverters and clocked slave devices) rather than more decoupling.
+Doubling the direct share within the same area brings the falling edge down, but with only 3.2 times
+as much capacitance behind Rdamp the supply resonance is no longer damped (Q up to 0.96 at ss_hot
+and 0.91 at ff_cold), so it fails its own rows. Eight times the direct share, which would almost
+double the leaf, leaves 0.09 to 0.1 LSB at the rising edge from the common-mode ringing. The leaf is
+therefore kept as drawn. The aim needs less charge at the falling edge in the drivers (their clkb
+inverters and clocked slave devices) rather than more decoupling.
