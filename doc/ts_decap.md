@@ -164,7 +164,9 @@ all (3.41 to 3.86 ns, design review, case V1). The layout checks run with
     make layout
     signoff run signoff/ts_decap.toml --only drc,lvs,pex -v
 
-and the rows with the simulations above.
+and the rows with the simulations above. The whole configuration, `signoff run
+signoff/ts_decap.toml -j 2` at commit 8e0c1a8, gives SIGNOFF PASS with the same figures, and the
+table below comes from it.
 
 | check | result |
 | --- | --- |
