@@ -24,6 +24,7 @@ FIRST_DATA_NS = 477.5
 EDGE_NS = 0.1
 LSB_Q = "v(xh.xdut.xcore.bq0)"
 LSB_QB = "v(xh.xdut.xcore.bqb0)"
+CLOCK = "v(xh.clk)"
 HD_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LEVELS = ("spice/ts_unary_array.spice", "spice/ts_core.spice", "spice/tinfoil_steer.spice")
 
@@ -96,7 +97,7 @@ Xh nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 outp outn cal_done class0 class1 class_flag v
 Vclass nclass 0 {{process_class}}
 Rclass nclass 0 1k
 
-.save v(outp) v(outn) {LSB_Q} {LSB_QB} v(cal_done) v(class0) v(class1) v(nclass) v(xh.half)
+.save v(outp) v(outn) {LSB_Q} {LSB_QB} {CLOCK} v(cal_done) v(class0) v(class1) v(nclass) v(xh.half)
 .control
 set num_threads=1
 * ngspice drops trtol from 7 to 1 for the whole circuit once it holds an XSPICE device.
@@ -118,7 +119,7 @@ print calibrated
 print class_error cal_done_ns
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(outp) v(outn) {LSB_Q} {LSB_QB}
+wrdata wave.txt v(outp) v(outn) {LSB_Q} {LSB_QB} {CLOCK}
 .endc
 .end
 """
@@ -160,7 +161,7 @@ def main():
 
     # the first window opens at the LSB edge of the first clock edge after the data
     start_ns = FIRST_DATA_NS + 1.0
-    status = ts_measure.main(["linearity", "--wave", str(wave), "--q", LSB_Q, "--qb", LSB_QB,
+    status = ts_measure.main(["linearity", "--wave", str(wave), "--q", LSB_Q, "--qb", LSB_QB, "--clk", CLOCK,
                               "--start-ns", f"{start_ns}", "--csv", str(run / "codes.csv")])
     if status != 0 or os.environ.get("SIGNOFF_SEED"):
         return status

@@ -198,6 +198,7 @@ class Linearity:
     settled_dnl: np.ndarray
     lsb: float
     instants: np.ndarray
+    clock_edges: np.ndarray
 
     def figures(self):
         dnl_code, dnl = worst_abs(self.dnl)
@@ -250,21 +251,57 @@ def code_values(t, v, instants, tail=None):
     return window_means(t, v, starts, ends)
 
 
-def measure_linearity(t, vdiff, q, qb, start, first_code=0, period=UPDATE_NS * 1e-9):
+def closing_edges(instants, clock_edges, period=UPDATE_NS * 1e-9):
+    """The rising clock edge inside each window between successive instants.
+
+    That edge launches the next code, and the instant that closes the window follows it by the
+    drivers' delay, which must be under half a period.
+    """
+    instants = np.asarray(instants, dtype=float)
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    first = np.searchsorted(clock_edges, instants[:-1], side="right")
+    after = np.searchsorted(clock_edges, instants[1:], side="left")
+    bad = np.flatnonzero(after - first != 1)
+    if bad.size:
+        k = bad[0]
+        raise MeasureError(f"the clock rises {after[k] - first[k]} times in the window from "
+                           f"{instants[k] * 1e9:.4f} ns to {instants[k + 1] * 1e9:.4f} ns, not once "
+                           "(wrong or truncated clock column)")
+    edges = clock_edges[first]
+    delay = instants[1:] - edges
+    bad = np.flatnonzero(delay >= 0.5 * period)
+    if bad.size:
+        k = bad[0]
+        raise MeasureError(f"the LSB driver crosses {delay[k] * 1e9:.4g} ns after the rising clock edge at "
+                           f"{edges[k] * 1e9:.4f} ns, more than half a period (clock inverted?)")
+    return edges
+
+
+def measure_linearity(t, vdiff, q, qb, clock, start, first_code=0, period=UPDATE_NS * 1e-9, threshold=None):
+    """DNL and INL from a full-rate ramp.
+
+    The code values are window means between the LSB driver's crossings. The settled values
+    take the last fifth of a period before the clock edge that launches the next code, because
+    the window itself runs on into the next transition.
+    """
     if not 0 <= first_code < CODES:
         raise MeasureError(f"first code {first_code} is outside 0 .. {FULL_CODE}")
     instants = switching_instants(t, q, qb, start, CODES + 1, period)
+    clock = np.asarray(clock, dtype=float)
+    if threshold is None:
+        threshold = 0.5 * (np.min(clock) + np.max(clock))
+    edges = closing_edges(instants, crossings(t, clock, threshold, "rise"), period)
 
     # window k holds code first_code + k, wrapping past 255
     order = (first_code + np.arange(CODES)) % CODES
     values = np.empty(CODES)
     settled = np.empty(CODES)
     values[order] = code_values(t, vdiff, instants)
-    settled[order] = code_values(t, vdiff, instants, tail=TAIL)
+    settled[order] = window_means(t, vdiff, edges - TAIL * period, edges)
 
     lsb, dnl, inl = dnl_inl(values)
     settled_dnl = dnl_inl(settled)[1]
-    return Linearity(values, settled, dnl, inl, settled_dnl, lsb, instants)
+    return Linearity(values, settled, dnl, inl, settled_dnl, lsb, instants, edges)
 
 
 # Settling
@@ -445,9 +482,17 @@ class Spectrum:
     def fundamental_mv(self):
         return self.amplitude[self.cycles] * 1e3
 
+    @property
+    def updates(self):
+        return 2 * (len(self.amplitude) - 1)
+
+    def harmonic_dbc(self, order):
+        return 20 * math.log10(self.amplitude[harmonic_bin(self.cycles, order, self.updates)]
+                               / self.amplitude[self.cycles])
+
     def figures(self):
-        return [("sfdr_db", self.sfdr_db), ("spur_bin", self.spur_bin), ("spur_mhz", self.spur_mhz),
-                ("fundamental_mv", self.fundamental_mv)]
+        return [("sfdr_db", self.sfdr_db), ("hd2_dbc", self.harmonic_dbc(2)), ("hd3_dbc", self.harmonic_dbc(3)),
+                ("spur_bin", self.spur_bin), ("spur_mhz", self.spur_mhz), ("fundamental_mv", self.fundamental_mv)]
 
     def table(self):
         header = ("bin", "frequency_mhz", "magnitude_dbc")
@@ -461,6 +506,12 @@ def check_tone(updates, cycles):
         raise MeasureError(f"the record must hold an even number of at least 16 updates, not {updates}")
     if not 0 < cycles < updates // 2:
         raise MeasureError(f"the tone must have 1 .. {updates // 2 - 1} cycles in {updates} updates, not {cycles}")
+
+
+def harmonic_bin(cycles, order, updates):
+    """Bin of a harmonic of the tone, folded into DC .. half the update rate."""
+    folded = order * cycles % updates
+    return min(folded, updates - folded)
 
 
 def amplitude_spectrum(samples):
@@ -493,6 +544,13 @@ def sfdr(samples, cycles, period=UPDATE_NS * 1e-9):
                            "(wrong stimulus, or wrong --cycles)")
     if others[spur_bin] == 0:
         raise MeasureError("the spectrum has no spur to compare the tone with")
+    for order in (2, 3):
+        harmonic = harmonic_bin(cycles, order, len(samples))
+        if harmonic == cycles:
+            raise MeasureError(f"harmonic {order} of {cycles} cycles in {len(samples)} updates folds onto "
+                               f"bin {harmonic}, so it cannot be told apart")
+        if amplitude[harmonic] == 0:
+            raise MeasureError(f"harmonic {order} (bin {harmonic}) holds nothing to compare the tone with")
     return Spectrum(amplitude, cycles, spur_bin, period)
 
 
@@ -573,9 +631,11 @@ def _write_csv(path, header, rows):
 
 
 def _linearity(args):
-    wave = read_wave(_run_path(args.wave), [args.outp, args.outn, args.q, args.qb])
+    wave = read_wave(_run_path(args.wave), [args.outp, args.outn, args.q, args.qb, args.clk])
+    threshold = None if args.vdd is None else args.vdd / 2
     result = measure_linearity(wave["time"], _differential(wave, args), wave[args.q], wave[args.qb],
-                               args.start_ns * 1e-9, args.first_code, args.period_ns * 1e-9)
+                               wave[args.clk], args.start_ns * 1e-9, args.first_code, args.period_ns * 1e-9,
+                               threshold)
     if args.csv:
         _write_csv(args.csv, *result.table())
     return result.figures()
@@ -664,6 +724,8 @@ def _parser():
     linearity = commands.add_parser("linearity", parents=[common], help="DNL and INL from a full-rate ramp")
     linearity.add_argument("--q", required=True, help="LSB driver output column")
     linearity.add_argument("--qb", required=True, help="LSB driver complementary output column")
+    linearity.add_argument("--clk", required=True, help="clock column, whose rising edges close the settled values")
+    linearity.add_argument("--vdd", type=float, help="clock threshold is vdd/2 (default: the clock's mid-swing)")
     linearity.add_argument("--start-ns", type=float, required=True,
                            help="the first q/qb crossing at or after this time starts the first code")
     linearity.add_argument("--first-code", type=int, default=0, help="code held in the first window")

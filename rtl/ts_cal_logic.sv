@@ -149,13 +149,14 @@ module ts_cal_logic (
     assign {dirp, dirn, step} = range2 ? out_high : out_low;
 
     // calibration pulse
-    // The pulse runs in every class once cal_done is high. Where the table's step is zero no
-    // branch is selected and the pulse steers no current, and range2 and the table stay out of
-    // this path, which must meet the drivers' setup half a period after t_next moves.
+    // The pulse runs once cal_done is high and only where the table's step is not zero, since a
+    // pulse with every step source off would toggle the steering pair's floating n-well (ncal).
+    // dirp or dirn is exactly that condition. It is static after cal_done, so the path that must
+    // meet the drivers' setup half a period after t_next moves gains no depth.
     logic       active;
     logic [7:0] t_above;
 
-    assign active  = cal_done;
+    assign active  = dirp | dirn;
     assign t_above = {1'b0, t_next};
 
     always_comb begin

@@ -21,6 +21,7 @@ LSB = 0.2 / 255
 VDD = 1.8
 Q = "v(xdut.xcore.xdrv0.q)"
 QB = "v(xdut.xcore.xdrv0.qb)"
+CLK = "v(xh.clk)"
 
 
 # Synthetic waveforms
@@ -57,12 +58,26 @@ def half_sine(t, begin, width, area):
     return np.where(inside, area * math.pi / (2 * width) * np.sin(math.pi * phase), 0.0)
 
 
-def ramp_wave(planted=None, shift=0.0, glitch=0.0, tau=40 * PS, first=10 * NS, first_code=0, skew=0.0):
-    """Ideal ramp with planted DNL, optionally with a carry glitch and its calibration pulse."""
+def clock_wave(t, first_edge, edge=50 * PS):
+    """Clock of 5 ns period rising through mid-swing at first_edge and every 5 ns from there."""
+    phase = np.mod(t - first_edge + 1.25 * NS, 5 * NS) - 1.25 * NS
+    return VDD * np.clip(np.minimum(phase, 2.5 * NS - phase) / edge + 0.5, 0, 1)
+
+
+def ramp_wave(planted=None, shift=0.0, glitch=0.0, tau=40 * PS, first=10 * NS, first_code=0, skew=0.0,
+              delay=0.7 * NS, kicks=None):
+    """Ideal ramp with planted DNL, optionally with a carry glitch and its calibration pulse.
+
+    The LSB driver crosses delay after each rising clock edge, moved by shift and skew. kicks
+    plants a 0.4 ns bump right after each clock edge, of that many LSB peak.
+    """
     instants = first + shift + skew + 5 * NS * np.arange(257)
-    # the simulator takes short steps at every switching edge, and so does this grid
+    clock_edges = first - delay + 5 * NS * np.arange(-1, 259)
+    # the simulator takes short steps at every switching and clock edge, and so does this grid
     edges = (instants[:, None] + np.array([0, 2, 5, 10, 20]) * PS).ravel()
-    t = np.union1d(time_grid(first + 258 * 5 * NS, 4 * PS, 25 * PS), edges)
+    ticks = (clock_edges[:, None] + np.array([-25, 0, 25]) * PS).ravel()
+    t = time_grid(first + 258 * 5 * NS, 4 * PS, 25 * PS)
+    t = np.union1d(t, np.concatenate((edges, ticks[(ticks > 0) & (ticks < t[-1])])))
 
     steps = np.full(256, LSB)
     for code, dnl in (planted or {}).items():
@@ -82,8 +97,12 @@ def ramp_wave(planted=None, shift=0.0, glitch=0.0, tau=40 * PS, first=10 * NS, f
     carry = instants[(128 - first_code) % 256]
     vdiff = vdiff + half_sine(t, carry, 0.2 * NS, glitch) - half_sine(t, carry + 2 * NS, 0.5 * NS, glitch)
 
+    if kicks is not None:
+        for edge, size in zip(clock_edges, np.broadcast_to(kicks, clock_edges.shape)):
+            vdiff = vdiff + half_sine(t, edge + 20 * PS, 0.4 * NS, size * LSB * 0.8 * NS / math.pi)
+
     q, qb = driver_outputs(t, instants)
-    return t, vdiff, q, qb, levels
+    return t, vdiff, q, qb, clock_wave(t, clock_edges[0]), levels
 
 
 def endpoint(levels):
@@ -169,8 +188,8 @@ PLANTED = {128: 0.3, 64: -0.2}
 
 
 def test_ramp_gives_the_planted_dnl_and_inl():
-    t, vdiff, q, qb, levels = ramp_wave(PLANTED)
-    result = tm.measure_linearity(t, vdiff, q, qb, start=8 * NS)
+    t, vdiff, q, qb, clock, levels = ramp_wave(PLANTED)
+    result = tm.measure_linearity(t, vdiff, q, qb, clock, start=8 * NS)
     dnl, inl = endpoint(levels)
 
     assert result.dnl[1:] == pytest.approx(dnl, abs=0.01)
@@ -189,10 +208,10 @@ def test_ramp_gives_the_planted_dnl_and_inl():
 
 
 def test_ramp_cli_prints_figures_and_table(tmp_path, capsys):
-    t, vdiff, q, qb, _ = ramp_wave(PLANTED)
-    write_wave(tmp_path / "wave.txt", t, {**output_columns(vdiff), Q: q, QB: qb})
+    t, vdiff, q, qb, clock, _ = ramp_wave(PLANTED)
+    write_wave(tmp_path / "wave.txt", t, {**output_columns(vdiff), Q: q, QB: qb, CLK: clock})
     table = tmp_path / "codes.csv"
-    status = tm.main(["linearity", "--wave", str(tmp_path / "wave.txt"), "--q", Q, "--qb", QB,
+    status = tm.main(["linearity", "--wave", str(tmp_path / "wave.txt"), "--q", Q, "--qb", QB, "--clk", CLK,
                       "--start-ns", "8", "--csv", str(table)])
     assert status == 0
     found = figures(capsys.readouterr().out)
@@ -207,8 +226,8 @@ def test_ramp_cli_prints_figures_and_table(tmp_path, capsys):
 
 
 def test_ramp_starting_mid_sequence_wraps_codes():
-    t, vdiff, q, qb, levels = ramp_wave(PLANTED, first_code=200)
-    result = tm.measure_linearity(t, vdiff, q, qb, start=8 * NS, first_code=200)
+    t, vdiff, q, qb, clock, levels = ramp_wave(PLANTED, first_code=200)
+    result = tm.measure_linearity(t, vdiff, q, qb, clock, start=8 * NS, first_code=200)
     # code 0 now follows the full-scale drop from 255, so only the settled values stay clean
     assert result.settled_dnl[1:] == pytest.approx(endpoint(levels)[0], abs=0.01)
     assert result.settled_dnl[128] == pytest.approx(0.3, abs=0.01)
@@ -216,9 +235,9 @@ def test_ramp_starting_mid_sequence_wraps_codes():
 
 
 def test_carry_glitch_stays_with_its_code_when_switching_moves():
-    nominal = tm.measure_linearity(*ramp_wave(glitch=2 * NS * LSB)[:4], start=8 * NS)
-    t, vdiff, q, qb, _ = ramp_wave(glitch=2 * NS * LSB, shift=-0.15 * NS)
-    fast = tm.measure_linearity(t, vdiff, q, qb, start=8 * NS)
+    nominal = tm.measure_linearity(*ramp_wave(glitch=2 * NS * LSB)[:5], start=8 * NS)
+    t, vdiff, q, qb, clock, _ = ramp_wave(glitch=2 * NS * LSB, shift=-0.15 * NS)
+    fast = tm.measure_linearity(t, vdiff, q, qb, clock, start=8 * NS)
 
     assert abs(nominal.dnl[128]) < 0.01
     assert fast.dnl[128] == pytest.approx(nominal.dnl[128], abs=0.01)
@@ -230,11 +249,11 @@ def test_carry_glitch_stays_with_its_code_when_switching_moves():
 
 
 def test_carry_glitch_follows_an_uneven_switching_instant():
-    nominal = tm.measure_linearity(*ramp_wave(glitch=2 * NS * LSB)[:4], start=8 * NS)
+    nominal = tm.measure_linearity(*ramp_wave(glitch=2 * NS * LSB)[:5], start=8 * NS)
     skew = np.random.default_rng(4).uniform(-20 * PS, 20 * PS, 257)
     skew[128] = -0.12 * NS
-    t, vdiff, q, qb, _ = ramp_wave(glitch=2 * NS * LSB, skew=skew)
-    uneven = tm.measure_linearity(t, vdiff, q, qb, start=8 * NS)
+    t, vdiff, q, qb, clock, _ = ramp_wave(glitch=2 * NS * LSB, skew=skew)
+    uneven = tm.measure_linearity(t, vdiff, q, qb, clock, start=8 * NS)
     assert uneven.dnl[128] == pytest.approx(nominal.dnl[128], abs=0.01)
 
     # a window grid laid from the first measured instant would not follow the early carry
@@ -244,17 +263,80 @@ def test_carry_glitch_follows_an_uneven_switching_instant():
 
 
 def test_truncated_ramp_is_refused(tmp_path, capsys):
-    t, vdiff, q, qb, _ = ramp_wave()
+    t, vdiff, q, qb, clock, _ = ramp_wave()
     keep = t < 1200 * NS
-    write_wave(tmp_path / "wave.txt", t[keep], {**output_columns(vdiff[keep]), Q: q[keep], QB: qb[keep]})
+    write_wave(tmp_path / "wave.txt", t[keep], {**output_columns(vdiff[keep]), Q: q[keep], QB: qb[keep],
+                                                CLK: clock[keep]})
     with pytest.raises(tm.MeasureError, match="switching instants"):
-        tm.measure_linearity(t[keep], vdiff[keep], q[keep], qb[keep], start=8 * NS)
-    status = tm.main(["linearity", "--wave", str(tmp_path / "wave.txt"), "--q", Q, "--qb", QB,
+        tm.measure_linearity(t[keep], vdiff[keep], q[keep], qb[keep], clock[keep], start=8 * NS)
+    status = tm.main(["linearity", "--wave", str(tmp_path / "wave.txt"), "--q", Q, "--qb", QB, "--clk", CLK,
                       "--start-ns", "8"])
     captured = capsys.readouterr()
     assert status != 0
     assert " = " not in captured.out
     assert "switching instants" in captured.err
+
+
+# Settled values
+
+KICKS = np.random.default_rng(5).uniform(-3, 3, 260)
+
+
+@pytest.mark.parametrize("delay", [0.6 * NS, 0.9 * NS])
+def test_settled_dnl_ignores_a_kick_after_each_clock_edge(delay):
+    clean = tm.measure_linearity(*ramp_wave(PLANTED, delay=delay)[:5], start=8 * NS)
+    t, vdiff, q, qb, clock, levels = ramp_wave(PLANTED, delay=delay, kicks=KICKS)
+    kicked = tm.measure_linearity(t, vdiff, q, qb, clock, start=8 * NS)
+
+    assert kicked.settled_dnl[1:] == pytest.approx(endpoint(levels)[0], abs=0.005)
+    assert kicked.settled_dnl == pytest.approx(clean.settled_dnl, abs=0.005)
+    assert kicked.clock_edges == pytest.approx(kicked.instants[1:] - delay, abs=1 * PS)
+    found = dict(kicked.figures())
+    assert found["settled_dnl_lsb"] == pytest.approx(0.3, abs=0.01)
+
+    # the last fifth of each window ends after the next clock edge and takes the kick in
+    old = tm.dnl_inl(tm.code_values(t, vdiff, kicked.instants, tail=tm.TAIL))[1]
+    assert np.abs(old - kicked.settled_dnl).max() > 0.3
+
+
+def test_window_values_keep_the_whole_window():
+    t, vdiff, q, qb, clock, _ = ramp_wave(PLANTED, kicks=KICKS)
+    result = tm.measure_linearity(t, vdiff, q, qb, clock, start=8 * NS)
+    values = tm.code_values(t, vdiff, result.instants)
+    assert np.array_equal(result.values, values)
+    lsb, dnl, inl = tm.dnl_inl(values)
+    assert np.array_equal(result.dnl, dnl) and np.array_equal(result.inl, inl)
+    # the kicks land in the windows, so the window DNL moves with them
+    assert np.abs(result.dnl[1:] - endpoint(ramp_wave(PLANTED)[5])[0]).max() > 0.1
+
+
+def test_settled_window_follows_the_clock_column(tmp_path, capsys):
+    t, vdiff, q, qb, clock, _ = ramp_wave(PLANTED, kicks=KICKS)
+    columns = {**output_columns(vdiff), Q: q, QB: qb, CLK: clock}
+    write_wave(tmp_path / "wave.txt", t, columns)
+    command = ["linearity", "--wave", str(tmp_path / "wave.txt"), "--q", Q, "--qb", QB, "--clk", CLK,
+               "--start-ns", "8"]
+    assert tm.main(command) == 0
+    assert figures(capsys.readouterr().out)["settled_dnl_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert tm.main([*command, "--vdd", "1.8"]) == 0
+    assert figures(capsys.readouterr().out)["settled_dnl_lsb"] == pytest.approx(0.3, abs=0.01)
+
+    # an inverted clock puts its rising edges 2.5 ns early
+    with pytest.raises(tm.MeasureError, match="clock inverted"):
+        tm.measure_linearity(t, vdiff, q, qb, VDD - clock, start=8 * NS)
+    write_wave(tmp_path / "wave.txt", t, {**columns, CLK: VDD - clock})
+    assert tm.main(command) == 2
+
+    # a clock that stops part way, or a missing clock column
+    stopped = np.where(t > 600 * NS, 0.0, clock)
+    with pytest.raises(tm.MeasureError, match="rises 0 times"):
+        tm.measure_linearity(t, vdiff, q, qb, stopped, start=8 * NS)
+    del columns[CLK]
+    write_wave(tmp_path / "wave.txt", t, columns)
+    assert tm.main(command) == 2
+    captured = capsys.readouterr()
+    assert " = " not in captured.out
+    assert CLK in captured.err
 
 
 # Settling
@@ -557,12 +639,14 @@ def test_sfdr_run_as_script_writes_figures_and_table(tmp_path):
                           cwd=ROOT)
     assert done.returncode == 0, done.stderr
     assert [line.split(" = ")[0] for line in done.stdout.splitlines()] == [
-        "sfdr_db", "spur_bin", "spur_mhz", "fundamental_mv"]
+        "sfdr_db", "hd2_dbc", "hd3_dbc", "spur_bin", "spur_mhz", "fundamental_mv"]
     found = figures(done.stdout)
     assert found["sfdr_db"] == pytest.approx(50.0, abs=0.01)
     assert found["spur_bin"] == 615
     assert found["spur_mhz"] == pytest.approx(30.0293, abs=1e-4)
     assert found["fundamental_mv"] == pytest.approx(FULL_MV, rel=1e-5)
+    assert found["hd3_dbc"] == pytest.approx(-50.0, abs=0.01)
+    assert found["hd2_dbc"] < -200
 
     with open(tmp_path / "bins.csv") as handle:
         rows = list(csv.DictReader(handle))
@@ -571,6 +655,59 @@ def test_sfdr_run_as_script_writes_figures_and_table(tmp_path):
     assert float(rows[615]["magnitude_dbc"]) == pytest.approx(-50.0, abs=0.01)
     assert float(rows[1000]["magnitude_dbc"]) == pytest.approx(-70.0, abs=0.01)
     assert float(rows[2048]["frequency_mhz"]) == pytest.approx(100.0)
+
+
+# Harmonics
+
+@pytest.mark.parametrize("hd2, hd3", [(-60.0, -72.0), (-72.0, -60.0)])
+def test_harmonics_read_their_planted_levels(hd2, hd3):
+    result = tm.sfdr(tone([(410, hd2), (615, hd3), (1000, -90.0)]), 205)
+    found = dict(result.figures())
+    assert found["hd2_dbc"] == pytest.approx(hd2, abs=0.01)
+    assert found["hd3_dbc"] == pytest.approx(hd3, abs=0.01)
+    assert found["sfdr_db"] == pytest.approx(-max(hd2, hd3), abs=0.01)
+    assert found["spur_bin"] == (410 if hd2 > hd3 else 615)
+
+    # twice the second harmonic is 6.02 dB more
+    doubled = tm.sfdr(tone([(410, hd2 + 20 * math.log10(2)), (615, hd3)]), 205)
+    assert doubled.harmonic_dbc(2) == pytest.approx(hd2 + 6.02, abs=0.01)
+    assert doubled.harmonic_dbc(3) == pytest.approx(hd3, abs=0.01)
+
+
+@pytest.mark.parametrize("cycles, bins", [(205, (410, 615)), (1500, (1096, 404)), (683, (1366, 2047)),
+                                          (1365, (1366, 1)), (1024, (2048, None))])
+def test_harmonics_fold_past_half_the_update_rate(cycles, bins):
+    assert tm.harmonic_bin(cycles, 2, 4096) == bins[0]
+    if bins[1] is None:
+        # the third harmonic of a quarter-rate tone folds onto the tone itself
+        with pytest.raises(tm.MeasureError, match="harmonic 3"):
+            tm.sfdr(tone([(2048, -55.0)], cycles=cycles), cycles)
+        return
+    assert tm.harmonic_bin(cycles, 3, 4096) == bins[1]
+    result = tm.sfdr(tone([(bins[0], -55.0), (bins[1], -65.0)], cycles=cycles), cycles)
+    assert result.harmonic_dbc(2) == pytest.approx(-55.0, abs=0.01)
+    assert result.harmonic_dbc(3) == pytest.approx(-65.0, abs=0.01)
+
+
+def test_harmonic_on_the_tone_is_refused():
+    with pytest.raises(tm.MeasureError, match="harmonic 2 of 32 cycles in 96 updates folds onto bin 32"):
+        tm.sfdr(tone([(40, -50.0)], updates=96, cycles=32), 32)
+
+
+def test_garbled_tone_gives_no_harmonics(tmp_path, capsys):
+    samples = tone([(410, -60.0)])
+    samples[100] = np.nan
+    with pytest.raises(tm.MeasureError, match="not finite"):
+        tm.sfdr(samples, 205)
+    means = write_means(tmp_path / "means.txt", tone([(410, -60.0)]))
+    text = means.read_text().splitlines()
+    text[50] = text[50].replace("e-", "x-", 1)
+    means.write_text("\n".join(text) + "\n")
+    assert tm.main(["sfdr", "--means", str(means)]) == 2
+    write_means(tmp_path / "means.txt", tone([(410, -60.0)])[:4000])
+    assert tm.main(["sfdr", "--means", str(means)]) == 2
+    captured = capsys.readouterr()
+    assert "hd2_dbc" not in captured.out and " = " not in captured.out
 
 
 # Bad input
@@ -605,7 +742,7 @@ def test_missing_file_is_refused(tmp_path, capsys):
     with pytest.raises(tm.MeasureError, match="cannot read"):
         tm.read_wave(tmp_path / "absent.txt", ["v(outp)"])
     for command in (["function", "--start-ns", "0"], ["step"],
-                    ["linearity", "--q", Q, "--qb", QB, "--start-ns", "0"]):
+                    ["linearity", "--q", Q, "--qb", QB, "--clk", CLK, "--start-ns", "0"]):
         assert tm.main([*command, "--wave", str(tmp_path / "absent.txt")]) == 2
     assert capsys.readouterr().out == ""
 
@@ -613,7 +750,8 @@ def test_missing_file_is_refused(tmp_path, capsys):
 def test_missing_column_fails_the_script(tmp_path):
     write_wave(tmp_path / "wave.txt", np.arange(4) * NS, {"v(outp)": np.zeros(4), "v(outn)": np.zeros(4)})
     done = subprocess.run([sys.executable, str(ROOT / "python" / "ts_measure.py"), "linearity",
-                           "--wave", str(tmp_path / "wave.txt"), "--q", Q, "--qb", QB, "--start-ns", "0"],
+                           "--wave", str(tmp_path / "wave.txt"), "--q", Q, "--qb", QB, "--clk", CLK,
+                           "--start-ns", "0"],
                           capture_output=True, text=True)
     assert done.returncode == 2
     assert done.stdout == ""

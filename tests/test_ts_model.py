@@ -149,5 +149,9 @@ def test_ramp_values_and_tone_codes():
         ts_model.ramp_values(table, [1, 0, 2, 1] + list(range(3, 256)))
     tone = ts_model.tone_codes(4096, 205)
     assert min(tone) == 0 and max(tone) == 255
+    # ideal codes of this tone sit at the 8-bit quantisation floor
     spectrum = ts_measure.sfdr(np.array(tone, dtype=float), 205)
-    assert spectrum.sfdr_db > 57
+    assert spectrum.sfdr_db == pytest.approx(67.40, abs=0.01)
+    assert spectrum.spur_bin == 865
+    assert spectrum.harmonic_dbc(2) < -100
+    assert spectrum.harmonic_dbc(3) == pytest.approx(-81.94, abs=0.01)

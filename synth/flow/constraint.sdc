@@ -28,8 +28,9 @@ set_input_delay {*}$outside -min 0.1 [get_ports {t_now_n[*]}]
 set_output_delay {*}$outside -max 0.5 [get_ports {pulse_next[*]}]
 set_output_delay {*}$outside -min 0.0 [get_ports {pulse_next[*]}]
 
-# range2 is static in use and reaches only the static step outputs, so, as with the
-# asynchronous inputs below, it keeps a bound of one period without the clock latency.
+# range2 is static in use and reaches only the static step outputs and the enable of the
+# calibration pulse, so, as with the asynchronous inputs below, it keeps a bound of one period
+# without the clock latency.
 set_input_delay 0.0 -clock clk [get_ports range2]
 set_max_delay $clk_period -ignore_clock_latency -from [get_ports range2]
 set_false_path -hold -from [get_ports range2]

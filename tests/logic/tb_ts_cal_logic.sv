@@ -258,6 +258,7 @@ module tb_ts_cal_logic;
     // because the model stops the run on any other.
     logic [1:0] expected_held = 2'b01;
     int         planned_pulses[4][2];
+    int         seen_pulses[4][2];
     string      phase = "start";
 
     for (genvar r = 0; r < 2; r++) begin : range_models
@@ -279,10 +280,11 @@ module tb_ts_cal_logic;
         );
 
         // The pulse latched at an edge flows in the update that the edge opens, with the highest
-        // unary cell that turns on. Its class's charge lands in three parts, in the update before,
-        // its own and the next, and every update is checked on cal_cell and cal_charge and on the
-        // output against the reference. The output means are rounded at the level of the outputs,
-        // so the tolerance is relative to that level.
+        // unary cell that turns on, unless the class's step in this range is zero. Its class's
+        // charge lands in three parts, in the update before, its own and the next, and every
+        // update is checked on cal_cell and cal_charge and on the output against the reference.
+        // The output means are rounded at the level of the outputs, so the tolerance is relative
+        // to that level.
         real    expected_charge[4];
         integer expected_cell[4];
         integer window = 0;
@@ -296,16 +298,20 @@ module tb_ts_cal_logic;
         end
 
         always @(posedge clk) begin : landing
-            int    unary_cell, class_index, closed, slot;
-            real   difference, wanted, tolerance;
-            string where;
+            int         unary_cell, class_index, closed, slot;
+            real        difference, wanted, tolerance;
+            logic [3:0] entry;
+            string      where;
 
             // pulse of this edge
+            class_index = class_of(expected_held);
+            entry = step_table[2 * class_index + r];
             unary_cell = -1;
-            if (window > 0 && range2 == r && cal_done === 1'b1 && d[7:5] > level)
+            if (window > 0 && range2 == r && cal_done === 1'b1 && entry[2:0] != 3'b000 && d[7:5] > level)
                 unary_cell = d[7:5] - 1;
+            if (range2 == r && cal_done === 1'b1 && $countones(pulse_next) > 0)
+                seen_pulses[expected_held][r]++;
             if (unary_cell >= 0) begin
-                class_index = class_of(expected_held);
                 expected_cell[window % 4] = unary_cell;
                 expected_charge[(window + 3) % 4] += case_charge[r][class_index][0];
                 expected_charge[window % 4] += case_charge[r][class_index][1];
@@ -450,7 +456,7 @@ module tb_ts_cal_logic;
             check({where, " step"}, step, entry[2:0]);
             check({where, " dirp"}, dirp, active & ~entry[3]);
             check({where, " dirn"}, dirn, active & entry[3]);
-            check_pulses(where, 1'b1);
+            check_pulses(where, active);
         end
         range2 = range_before;
     endtask
@@ -754,11 +760,19 @@ module tb_ts_cal_logic;
         check_number("short reset pulse, cal_done edge", edges, TwoRestartDone);
         check_class("short reset pulse", 2'b11);
 
-        // pulses in every class and range, the last ones checked up to their next update
+        // pulses in every class and range with a step, none where the step is zero, the last
+        // ones checked up to their next update
         cycles(3);
         for (int pattern = 0; pattern < 4; pattern++) begin
             for (int range_index = 0; range_index < 2; range_index++) begin
-                if (planned_pulses[pattern][range_index] == 0) begin
+                logic [3:0] entry;
+                entry = step_table[2 * class_of(2'(pattern)) + range_index];
+                if (entry[2:0] == 3'b000 && seen_pulses[pattern][range_index] != 0) begin
+                    failures++;
+                    $display("FAIL %0d calibration pulses for c=%b in range2=%0d, whose step is zero",
+                             seen_pulses[pattern][range_index], 2'(pattern), range_index);
+                end
+                if (entry[2:0] != 3'b000 && planned_pulses[pattern][range_index] == 0) begin
                     failures++;
                     $display("FAIL no calibration pulse for c=%b in range2=%0d", 2'(pattern),
                              range_index);
