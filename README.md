@@ -193,8 +193,12 @@ cycles (10.01 MHz) at 200 MS/s, and ts_measure takes sfdr_db from the spectrum o
 
 In run M the model's DNL differs from the transistors' by 0.110 LSB at most (ss_cold, 1 mA, code 193), and by
 0.022 to 0.027 LSB at tt. The model bench reads an SFDR of 67.5 dB at tt in both ranges and 62.9 dB
-at worst (ss_cold, 2 mA), where the largest spur sits at bin 410, the second harmonic. The block
-runs and the model take 35 to 52 s of CPU time a run, most of it the ts_core transient.
+at worst (ss_cold, 2 mA), where the largest spur sits at bin 410, the second harmonic. 67.5 dB is
+the quantisation floor of the 205/4096 tone. Ideal 8-bit codes give 67.40 dB, with the largest
+spur at bin 865, so the six runs at 67.5 dB show no distortion above the floor. The model bench
+therefore also prints hd2_dbc and hd3_dbc, the second and third harmonics folded into DC to
+100 MHz, relative to the fundamental. The block runs and the model take 35 to 52 s of CPU time a
+run, most of it the ts_core transient.
 The self-checking logic bench (tests/logic/tb_ts_cal_logic.sv) runs ts_cal_logic with the model in
 both ranges, from hand-written case files in tests/cases, and checks beside the logic's pins that
 every calibration pulse lands in the model's output in the right update, for the right cell and

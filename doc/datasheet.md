@@ -92,6 +92,11 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) a
 The mismatch figures are the worst of the 10 samples in each range. Gain error, headroom and the
 calibration time are given for the integrator and judged by no row.
 
+The typical SFDR of 67.5 dB is the quantisation floor of the 205/4096 tone, not a distortion
+figure. Ideal 8-bit codes of the same tone give 67.40 dB, with the largest spur at bin 865, so a
+run at 67.5 dB shows no distortion above the floor. The worst figure, 62.9 dB at ss_cold in the
+2 mA range, is set by the second harmonic.
+
 ## Curves
 
 The curves are made by doc/plots.py from the output of run M (transistor ramps, step and model
