@@ -77,9 +77,16 @@ CROSSINGS := ss_cold_high,ff_hot_low,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,f
 
 # crossings: the short benches of every block once at each crossing of the ranges, outside CI;
 # the table goes to build/signoff/crossings/spec/table.md
-.PHONY: calibration-effect crossings
+.PHONY: calibration-effect crossings tone
 crossings: netlists
 	signoff sim benches/crossings.toml detector startup loop fullscale step function --corner $(CROSSINGS) -j $(JOBS)
+
+# tone: the whole circuit on transistors through a coherent tone of 1024 updates, and the model on the
+# same codes, at each locked corner and both ranges, outside CI. One run takes about an hour of CPU;
+# the table goes to build/signoff/tone/spec/table.md.
+TONE_CORNERS ?= tt,ss_cold,ss_hot,ff_cold
+tone: netlists
+	signoff sim benches/tone.toml tone --corner $(TONE_CORNERS) --at range_ma=1,2 -j $(JOBS)
 
 calibration-effect:
 	$(PYTHON) python/calibration_effect.py --jobs $(JOBS)

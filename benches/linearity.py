@@ -75,13 +75,15 @@ def data_sources(codes, first_ns):
     return "\n".join(sources)
 
 
-def deck(range_ma, stop_ns):
+def deck(range_ma, stop_ns, codes=None, title="linearity ramp"):
+    """The whole circuit in the harness, holding codes[0] through calibration and then the rest."""
+    codes = ramp_codes() if codes is None else codes
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     # A drawn block comes in $SIGNOFF_NETLIST, so its hand-written level is left out.
     listed = ts_model.subcircuits(os.environ["SIGNOFF_NETLIST"])
     levels = [ROOT / name for name in LEVELS if Path(name).stem not in listed]
     includes = "\n".join(f".include {path}" for path in [ROOT / "benches/harness.spice", *levels])
-    return f"""* linearity ramp, {range_ma} mA range
+    return f"""* {title}, {range_ma} mA range
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {pdk}/{HD_SPICE}
@@ -91,7 +93,7 @@ def deck(range_ma, stop_ns):
 Xh nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 outp outn cal_done class0 class1 class_flag vdda vddd ts_harness
 + vdd={{vdd}} range_ma={range_ma}
 
-{data_sources(ramp_codes(), FIRST_DATA_NS)}
+{data_sources(codes, FIRST_DATA_NS)}
 
 * expected class of the corner, as a node for the measurements
 Vclass nclass 0 {{process_class}}
@@ -125,21 +127,22 @@ wrdata wave.txt v(outp) v(outn) {LSB_Q} {LSB_QB} {CLOCK}
 """
 
 
-def main():
-    run = Path(os.environ["SIGNOFF_DIR"])
-    # the cosimulated logic must be built in this tree from the present logic netlist
+def logic_ready(bench):
+    """Whether the cosimulated logic is built in this tree from the present logic netlist."""
     built = all(path.exists() for path in (LOGIC, LOGIC_COSIM, LOGIC_VVP))
     pins = ts_model.subcircuits(LOGIC_COSIM).get("ts_cal_logic") if built else None
     if (pins is None or pins != ts_model.subcircuits(LOGIC).get("ts_cal_logic")
             or f'sim_args=["{LOGIC_VVP}"]' not in LOGIC_COSIM.read_text()):
-        print(f"linearity: {LOGIC_COSIM.name} is missing, out of date or built elsewhere, run make logic",
+        print(f"{bench}: {LOGIC_COSIM.name} is missing, out of date or built elsewhere, run make logic",
               file=sys.stderr)
-        return 1
-    range_ma = float(os.environ.get("SIGNOFF_RANGE_MA", "2"))
-    codes = ramp_codes()
-    stop_ns = FIRST_DATA_NS + len(codes) * UPDATE_NS
+        return False
+    return True
+
+
+def simulate(run, deck_text, bench):
+    """Run the deck in the run folder and print cal_done_ns and class_error, or return False."""
     local_cosim(run)
-    (run / "run.sp").write_text(deck(int(range_ma), stop_ns))
+    (run / "run.sp").write_text(deck_text)
     wave = run / "wave.txt"
     if wave.exists():
         wave.unlink()
@@ -150,14 +153,27 @@ def main():
     printed = dict(re.findall(r"^(calibrated|class_error|cal_done_ns)\s*=\s*(\S+)", text, re.MULTILINE))
     calibrated = float(printed.get("calibrated", "nan"))
     if calibrated == 0:
-        print("linearity: calibration did not finish before the first code", file=sys.stderr)
-        return 1
+        print(f"{bench}: calibration did not finish before the first code", file=sys.stderr)
+        return False
     if (result.returncode != 0 or "Error" in text or ts_measure.COSIM_FAULTS.search(text) or not wave.exists()
             or calibrated != 1 or len(printed) != 3):
-        print(f"linearity: ngspice failed, see {run / 'run.log'}", file=sys.stderr)
-        return 1
+        print(f"{bench}: ngspice failed, see {run / 'run.log'}", file=sys.stderr)
+        return False
     print(f"cal_done_ns = {printed['cal_done_ns']}")
     print(f"class_error = {printed['class_error']}")
+    return True
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    if not logic_ready("linearity"):
+        return 1
+    range_ma = float(os.environ.get("SIGNOFF_RANGE_MA", "2"))
+    codes = ramp_codes()
+    stop_ns = FIRST_DATA_NS + len(codes) * UPDATE_NS
+    if not simulate(run, deck(int(range_ma), stop_ns), "linearity"):
+        return 1
+    wave = run / "wave.txt"
 
     # the first window opens at the LSB edge of the first clock edge after the data
     start_ns = FIRST_DATA_NS + 1.0

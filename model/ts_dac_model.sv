@@ -5,7 +5,8 @@
 // code and the calibration pulses, as the latch drivers do, and closes an update window. Each
 // output is one pole (the 50 ohm load with the cells' output conductance, against the 2 pF pad),
 // stepped at the window start, and every cell that moves and every pulse adds the charge that
-// the block runs measured beyond that ideal step, in the windows where they measured it.
+// the block runs measured beyond that ideal step, in the windows where they measured it (the
+// update before its edge, its own and the next).
 
 module ts_dac_model #(
     parameter PARAMS = "model.params"
@@ -36,7 +37,9 @@ module ts_dac_model #(
     real    i_cell [0:Cells-1];
     real    g_cell [0:Cells-1];
     real    q_on_p0 [0:Cells-1], q_on_n0 [0:Cells-1], q_on_p1 [0:Cells-1], q_on_n1 [0:Cells-1];
+    real    q_on_p2 [0:Cells-1], q_on_n2 [0:Cells-1];
     real    q_off_p0 [0:Cells-1], q_off_n0 [0:Cells-1], q_off_p1 [0:Cells-1], q_off_n1 [0:Cells-1];
+    real    q_off_p2 [0:Cells-1], q_off_n2 [0:Cells-1];
     integer cal_setting [0:Classes-1];
     real    cal_p0 [0:Classes-1], cal_n0 [0:Classes-1], cal_p1 [0:Classes-1], cal_n1 [0:Classes-1];
     real    cal_p2 [0:Classes-1], cal_n2 [0:Classes-1];
@@ -71,10 +74,14 @@ module ts_dac_model #(
                         "q_on_n0":     q_on_n0[index] = value;
                         "q_on_p1":     q_on_p1[index] = value;
                         "q_on_n1":     q_on_n1[index] = value;
+                        "q_on_p2":     q_on_p2[index] = value;
+                        "q_on_n2":     q_on_n2[index] = value;
                         "q_off_p0":    q_off_p0[index] = value;
                         "q_off_n0":    q_off_n0[index] = value;
                         "q_off_p1":    q_off_p1[index] = value;
                         "q_off_n1":    q_off_n1[index] = value;
+                        "q_off_p2":    q_off_p2[index] = value;
+                        "q_off_n2":    q_off_n2[index] = value;
                         "cal_setting": cal_setting[index] = $rtoi(value);
                         "cal_p0":      cal_p0[index] = value;
                         "cal_n0":      cal_n0[index] = value;
@@ -87,10 +94,10 @@ module ts_dac_model #(
                 end
             end
             $fclose(fd);
-            // 4 scalars, 2 detector bits, 10 entries for each cell, 7 for each class
-            if (entries != 4 + 2 + 10 * Cells + 7 * Classes)
+            // 4 scalars, 2 detector bits, 14 entries for each cell, 7 for each class
+            if (entries != 4 + 2 + 14 * Cells + 7 * Classes)
                 $fatal(1, "ts_dac_model: %0s holds %0d entries, not %0d", PARAMS, entries,
-                       4 + 2 + 10 * Cells + 7 * Classes);
+                       4 + 2 + 14 * Cells + 7 * Classes);
         end
     endtask
 
@@ -212,8 +219,10 @@ module ts_dac_model #(
                 end
                 if (state[i] && !previous[i]) begin
                     q_p += q_on_p1[i]; q_n += q_on_n1[i];
+                    q_p_next += q_on_p2[i]; q_n_next += q_on_n2[i];
                 end else if (!state[i] && previous[i]) begin
                     q_p += q_off_p1[i]; q_n += q_off_n1[i];
+                    q_p_next += q_off_p2[i]; q_n_next += q_off_n2[i];
                 end
             end
 

@@ -565,6 +565,59 @@ def means_record(means, first, updates):
     return means["outp"][chosen] - means["outn"][chosen]
 
 
+
+# Tone on the clock
+
+def clock_edges(t, clock, start, count, period=UPDATE_NS * 1e-9, threshold=None):
+    """The first count rising clock edges at or after start, which must come one a period."""
+    clock = np.asarray(clock, dtype=float)
+    if threshold is None:
+        threshold = 0.5 * (np.min(clock) + np.max(clock))
+    found = crossings(t, clock, threshold, "rise")
+    found = found[found >= start]
+    if len(found) < count:
+        raise MeasureError(f"found {len(found)} rising clock edges after {start * 1e9:.4g} ns, need {count} "
+                           "(waveform truncated, or wrong clock column)")
+    edges = found[:count]
+    gaps = np.diff(edges)
+    bad = np.flatnonzero(np.abs(gaps - period) > 0.1 * period)
+    if bad.size:
+        k = bad[0]
+        raise MeasureError(f"rising clock edges {k} and {k + 1} ({edges[k] * 1e9:.4f} ns) are "
+                           f"{gaps[k] * 1e9:.4g} ns apart, not {period * 1e9:.4g} ns")
+    return edges
+
+
+def clocked_means(t, y, edges, offset):
+    """Mean of y in each update, from offset after one rising clock edge to offset after the next.
+
+    A tone leaves its LSB unmoved in about half of its updates, so its windows cannot come from
+    the LSB driver's crossings as a ramp's do.
+    """
+    starts = np.asarray(edges, dtype=float) + offset
+    return window_means(t, y, starts[:-1], starts[1:])
+
+
+def tone_comparison(transistors, model, cycles, lsb, period=UPDATE_NS * 1e-9):
+    """Spectral figures of the transistors' and the model's records of one tone, and their differences."""
+    transistors = np.asarray(transistors, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistors.shape != model.shape:
+        raise MeasureError(f"the transistors give {transistors.size} updates and the model {model.size}")
+    if not lsb > 0:
+        raise MeasureError(f"the LSB must be positive, not {lsb:.6g} V")
+    measured = sfdr(transistors, cycles, period)
+    modelled = sfdr(model, cycles, period)
+    update, error = worst_abs((model - transistors) / lsb)
+    figures = [("sfdr_db", measured.sfdr_db), ("hd2_dbc", measured.harmonic_dbc(2)),
+               ("hd3_dbc", measured.harmonic_dbc(3)), ("spur_bin", measured.spur_bin),
+               ("model_sfdr_db", modelled.sfdr_db), ("model_hd2_dbc", modelled.harmonic_dbc(2)),
+               ("model_hd3_dbc", modelled.harmonic_dbc(3)), ("model_spur_bin", modelled.spur_bin)]
+    figures += [("hd2_error_db", modelled.harmonic_dbc(2) - measured.harmonic_dbc(2)),
+                ("hd3_error_db", modelled.harmonic_dbc(3) - measured.harmonic_dbc(3)),
+                ("update_error_lsb", error), ("update_error_index", update)]
+    return figures
+
 # Run checks
 
 # d_cosim reports its faults as warnings, or stops the logic without any message that says Error

@@ -31,10 +31,12 @@ CLASS_PATTERN = {"slow": (0, 0), "typical": (1, 0), "fast": (1, 1)}
 V_LOW = 0.05
 V_HIGH = 0.10
 
-# Codes of the transient block run. Each code is held for one more update. A move's charge lands
-# in the window that it opens and, where the switch pairs start to move before the LSB driver's
-# outputs cross, in the window before, which is the previous hold.
+# Codes of the transient block run. Each code is held for three updates. A move's charge lands
+# in the window that it opens, in the one after it while the cell's nodes recover, and, where the
+# switch pairs start to move before the LSB driver's outputs cross, in the window before, which is
+# the end of the previous hold.
 LEAD = [0, 0, 0]
+HOLD = 3
 
 
 def transient_codes():
@@ -44,19 +46,22 @@ def transient_codes():
     for bit in range(BINARY):
         for code, on in ((1 << bit, True), (0, False)):
             moves.append((len(codes), [bit], on))
-            codes += [code, code]
+            codes += [code] * HOLD
 
     # On a ramp a unary cell turns on only in a major carry, with every binary cell turning off,
     # and the carry's timing differs from that of the cells alone (doc/notes/model-carry-timing.md),
     # so each unary turn-on is measured as the carry into it, from code 32k + 31.
     for cell in range(UNARY):
         moves.append((len(codes), list(range(BINARY)), True))
-        codes += [32 * cell + 31] * 2
+        codes += [32 * cell + 31] * HOLD
         moves.append((len(codes), [BINARY + cell], True))
-        codes += [32 * (cell + 1)] * 2
+        codes += [32 * (cell + 1)] * HOLD
     for cell in reversed(range(UNARY)):
         moves.append((len(codes), [BINARY + cell], False))
-        codes += [32 * cell] * 2
+        codes += [32 * cell] * HOLD
+
+    # one more update of code 0, in which the last move's tail beyond its stored windows is checked
+    codes.append(0)
     return codes, moves
 
 
@@ -67,7 +72,8 @@ PULSE_LEVELS = [0] * 11 + [1, 0, 0, 0]
 PULSE_REFERENCE = 6
 PULSE_UPDATE = 11
 
-# A block run must start settled: two updates of the same code may differ by this much.
+# A block run must start settled, and a move's tail beyond its stored windows must end, to within
+# this much charge (in LSB updates).
 SETTLED_LSB = 0.01
 
 
@@ -343,7 +349,7 @@ Xcore vdda 0 vddd 0 clk d0 d1 d2 d3 d4 d5 d6 d7 {pulses} step0 step1 step2 dirp 
 {_nodesets(codes[0])}
 {_bias_nodeset(bias)}
 
-{_tran("core", (len(codes) + 1) * 5, "v(outp) v(outn) " + drivers)}"""
+{_tran("core", (len(codes) + 1) * 5, "v(outp) v(outn) v(clk) " + drivers)}"""
 
 
 def pulse_deck(vdd, range2, setting, name, bias):
@@ -445,6 +451,50 @@ def lsb_origin(wave, moves):
     return float(np.mean(delays))
 
 
+def move_charges(deviation, moves, lsb_charge):
+    """Charge of each cell's turn-on and turn-off, p0 n0 p1 n1 p2 n2, from the window deviations.
+
+    Every window but the first must be settled before the first move, and the window after the
+    last move's three stored windows must hold no more than SETTLED_LSB.
+    """
+    unsettled = np.abs(deviation[1:len(LEAD) - 1]).max() / lsb_charge
+    if unsettled > SETTLED_LSB:
+        raise BlockError(f"the transient block run starts {unsettled:.3f} LSB away from its static currents")
+    last = moves[-1][0]
+    if len(deviation) < last + HOLD:
+        raise BlockError(f"the transient block run holds {len(deviation)} windows, not {last + HOLD}")
+    tail = np.abs(deviation[last + HOLD - 1]).max() / lsb_charge
+    if tail > SETTLED_LSB:
+        raise BlockError(f"the last move of the transient block run leaves {tail:.3f} LSB in the update "
+                         "after its stored windows")
+
+    on, off = {}, {}
+    for update, cells, is_on in moves:
+        if len(cells) == 1:
+            (on if is_on else off)[cells[0]] = deviation[update - 1:update + 2].ravel()
+
+    # a unary turn-on is what its carry adds to the binary cells' own turn-off
+    binary_off = sum(off[bit] for bit in range(BINARY))
+    on = {index: charge - binary_off if index >= BINARY else charge for index, charge in on.items()}
+    return on, off
+
+
+def clock_offset(wave, origin, vdd):
+    """Delay from the clock's rising mid-swing to the LSB driver's crossing.
+
+    origin counts from the clock source's edges, and a bench that sees only its clock pin needs
+    the delay from that pin instead.
+    """
+    edges = ts_measure.crossings(wave["time"], wave["v(clk)"], vdd / 2, "rise")
+    if len(edges) < 2:
+        raise BlockError("the transient block run holds no rising clock edges")
+    delay = edges - np.floor(edges / UPDATE_S) * UPDATE_S
+    if np.ptp(delay) > 0.02 * UPDATE_S or delay.max() > 0.25 * UPDATE_S:
+        raise BlockError(f"the clock rises {delay.min() * 1e9:.3f} to {delay.max() * 1e9:.3f} ns after the "
+                         "source's edges, not at a fixed delay")
+    return origin - float(np.mean(delay))
+
+
 # Parameter file
 
 @dataclass
@@ -459,6 +509,7 @@ class Blocks:
     off: dict
     calibration: dict
     origin: float
+    clock_offset: float
 
     def write(self, path):
         lines = ["# ts_dac_model parameters, written by python/ts_model.py from the block runs",
@@ -467,7 +518,7 @@ class Blocks:
         for index in range(CELLS):
             lines += [f"i_cell {index} {self.current[index]:.9e}", f"g_cell {index} {self.conductance[index]:.9e}"]
             for kind, table in (("on", self.on), ("off", self.off)):
-                for name, value in zip(("p0", "n0", "p1", "n1"), table[index]):
+                for name, value in zip(("p0", "n0", "p1", "n1", "p2", "n2"), table[index], strict=True):
                     lines.append(f"q_{kind}_{name} {index} {value:.9e}")
         for k, name in enumerate(CLASSES):
             lines.append(f"cal_setting {k} {self.settings[name]}")
@@ -488,23 +539,13 @@ def run_blocks(folder, vdd, range2):
     _run(folder, "core", core_deck(vdd, range2, settings[detected], codes, bias))
     wave = ts_measure.read_wave(folder / "core.txt")
     origin = lsb_origin(wave, moves)
+    offset = clock_offset(wave, origin, vdd)
     deviation = window_deviations(wave, codes, current, conductance, origin)
-    unsettled = np.abs(deviation[1:len(LEAD) - 1]).max() / (current[0] * UPDATE_S)
-    if unsettled > SETTLED_LSB:
-        raise BlockError(f"the transient block run starts {unsettled:.3f} LSB away from its static currents")
-
-    # a move's charge in the window before its edge and in the window it opens, p0 n0 p1 n1
-    on, off = {}, {}
-    for update, cells, is_on in moves:
-        if len(cells) == 1:
-            (on if is_on else off)[cells[0]] = np.concatenate((deviation[update - 1], deviation[update]))
-
-    # a unary turn-on is what its carry adds to the binary cells' own turn-off
-    binary_off = sum(off[bit] for bit in range(BINARY))
-    on = {index: charge - binary_off if index >= BINARY else charge for index, charge in on.items()}
+    on, off = move_charges(deviation, moves, current[0] * UPDATE_S)
 
     calibration = {name: run_pulse(folder, vdd, range2, settings[name], origin, current, bias) for name in CLASSES}
-    return Blocks(bool(range2), detector, ref_ok_ns, settings, current, conductance, on, off, calibration, origin)
+    return Blocks(bool(range2), detector, ref_ok_ns, settings, current, conductance, on, off, calibration, origin,
+                  offset)
 
 
 # Model runs

@@ -15,10 +15,10 @@ SETTINGS = {"slow": 13, "typical": 11, "fast": 9}
 
 def blocks(on=None, off=None, calibration=None, conductance=0.0):
     current = np.array([LSB * 2 ** bit for bit in range(5)] + [32 * LSB] * 7)
-    zero = {index: np.zeros(4) for index in range(ts_model.CELLS)}
+    zero = {index: np.zeros(6) for index in range(ts_model.CELLS)}
     return ts_model.Blocks(True, (1, 0), 80.0, dict(SETTINGS), current, np.full(12, conductance),
                            on or dict(zero), off or dict(zero),
-                           calibration or {name: (0.0,) * 6 for name in ts_model.CLASSES}, 0.7e-9)
+                           calibration or {name: (0.0,) * 6 for name in ts_model.CLASSES}, 0.7e-9, 0.62e-9)
 
 
 def model(tmp_path, params, codes):
@@ -58,17 +58,40 @@ def test_model_matches_the_ideal_steps_of_the_block_analysis(tmp_path):
 
 # switching charge
 
-def test_a_turn_on_charge_lands_in_its_window_and_the_one_before(tmp_path):
-    charge = np.zeros(4)
-    charge[0], charge[2] = 2e-15, 5e-15
-    on = {index: np.zeros(4) for index in range(ts_model.CELLS)}
+def test_a_turn_on_charge_lands_in_its_window_and_those_either_side(tmp_path):
+    charge = np.zeros(6)
+    charge[0], charge[2], charge[5] = 2e-15, 5e-15, -3e-15
+    on = {index: np.zeros(6) for index in range(ts_model.CELLS)}
     on[ts_model.BINARY + 1] = charge
-    codes = [32, 32, 64, 64, 32, 64]
+    codes = [32, 32, 64, 64, 64, 32, 64, 32]
     table = model(tmp_path, blocks(on=on), codes)
     reference = model(tmp_path, blocks(), codes)
     added = (table["outp"] - reference["outp"]) * 5e-9 / 50
-    assert added == pytest.approx([0, 2e-15, 5e-15, 0, 2e-15, 5e-15], abs=1e-21)
+    assert added == pytest.approx([0, 2e-15, 5e-15, 0, 0, 2e-15, 5e-15, 0], abs=1e-21)
+    added = (table["outn"] - reference["outn"]) * 5e-9 / 50
+    assert added == pytest.approx([0, 0, 0, -3e-15, 0, 0, 0, -3e-15], abs=1e-21)
+
+
+def test_a_turn_off_charge_lands_after_its_window(tmp_path):
+    charge = np.array([0, 0, 0, 0, 4e-15, 0])
+    off = {index: np.zeros(6) for index in range(ts_model.CELLS)}
+    off[2] = charge
+    codes = [4, 4, 0, 0, 0, 4, 0, 4, 4]
+    table = model(tmp_path, blocks(off=off), codes)
+    reference = model(tmp_path, blocks(), codes)
+    added = (table["outp"] - reference["outp"]) * 5e-9 / 50
+    assert added == pytest.approx([0, 0, 0, 4e-15, 0, 0, 0, 4e-15, 0], abs=1e-21)
     assert np.array_equal(table["outn"], reference["outn"])
+
+
+def test_block_run_holds_each_move_for_its_three_windows():
+    codes, moves = ts_model.transient_codes()
+    starts = [update for update, _, _ in moves]
+    assert np.diff(starts).min() == ts_model.HOLD == 3
+    assert codes[:3] == [0, 0, 0] and codes[-ts_model.HOLD - 1:] == [0] * (ts_model.HOLD + 1)
+    for update, cells, on in moves:
+        assert codes[update] != codes[update - 1]
+        assert codes[update:update + ts_model.HOLD] == [codes[update]] * ts_model.HOLD
 
 
 def test_window_deviations_find_a_known_charge():
@@ -91,6 +114,55 @@ def test_window_deviations_find_a_known_charge():
     assert np.abs(deviation[:, 1]).max() < 1e-16
 
 
+UNIT_CHARGE = LSB * 5e-9
+
+
+def planted_deviations():
+    """Window deviations of the transient block run with a known charge in each move's windows."""
+    codes, moves = ts_model.transient_codes()
+    deviation = np.zeros((len(codes) - 1, 2))
+    for number, (update, cells, _) in enumerate(moves):
+        for window in range(3):
+            deviation[update - 1 + window] += [(number + 1) * 1e-17 * (window + 1), -(number + 1) * 1e-18]
+    return deviation, moves
+
+
+def test_move_charges_take_each_window_of_a_move():
+    deviation, moves = planted_deviations()
+    on, off = ts_model.move_charges(deviation, moves, UNIT_CHARGE)
+    assert sorted(on) == sorted(off) == list(range(ts_model.CELLS))
+
+    # binary bit 2 turns on in move 4 and off in move 5
+    expected = [value for window in range(3) for value in (5e-17 * (window + 1), -5e-18)]
+    assert on[2] == pytest.approx(expected, abs=1e-24)
+    assert off[2] == pytest.approx([6 / 5 * value for value in expected], abs=1e-24)
+
+    # a unary turn-on is its carry less every binary turn-off
+    binary_off = sum(off[bit] for bit in range(ts_model.BINARY))
+    # the move into code 32 is the twelfth
+    carry = [value for window in range(3) for value in (12e-17 * (window + 1), -12e-18)]
+    assert on[ts_model.BINARY] == pytest.approx(np.array(carry) - binary_off, abs=1e-24)
+
+
+def test_a_tail_after_the_stored_windows_fails_the_run():
+    deviation, moves = planted_deviations()
+    last = moves[-1][0]
+    deviation[last + ts_model.HOLD - 1, 1] = 0.02 * UNIT_CHARGE
+    with pytest.raises(ts_model.BlockError, match="0.020 LSB"):
+        ts_model.move_charges(deviation, moves, UNIT_CHARGE)
+    deviation[last + ts_model.HOLD - 1, 1] = 0.005 * UNIT_CHARGE
+    ts_model.move_charges(deviation, moves, UNIT_CHARGE)
+    with pytest.raises(ts_model.BlockError, match="windows"):
+        ts_model.move_charges(deviation[:-1], moves, UNIT_CHARGE)
+
+
+def test_an_unsettled_start_fails_the_run():
+    deviation, moves = planted_deviations()
+    deviation[1, 0] = -0.03 * UNIT_CHARGE
+    with pytest.raises(ts_model.BlockError, match="starts 0.030 LSB"):
+        ts_model.move_charges(deviation, moves, UNIT_CHARGE)
+
+
 def test_lsb_origin_is_the_mean_crossing_delay():
     time = np.linspace(0, 40e-9, 40001)
     moves = [(2, [0], True), (4, [0], False), (6, [5], True)]
@@ -99,6 +171,21 @@ def test_lsb_origin_is_the_mean_crossing_delay():
     assert ts_model.lsb_origin(wave, moves) == pytest.approx(0.70e-9, abs=2e-12)
     with pytest.raises(ts_model.BlockError):
         ts_model.lsb_origin(wave, moves[2:])
+
+
+def test_clock_offset_counts_from_the_clock_pin():
+    time = np.linspace(0, 30e-9, 30001)
+    phase = np.mod(time - 0.08e-9, 5e-9)
+    clock = np.where(phase < 2.5e-9, 1.8, 0.0)
+    wave = {"time": time, "v(clk)": clock}
+    assert ts_model.clock_offset(wave, 0.7e-9, 1.8) == pytest.approx(0.62e-9, abs=2e-12)
+    # a clock inverted on its way rises half a period late
+    wave["v(clk)"] = 1.8 - clock
+    with pytest.raises(ts_model.BlockError):
+        ts_model.clock_offset(wave, 0.7e-9, 1.8)
+    wave["v(clk)"] = np.zeros_like(time)
+    with pytest.raises(ts_model.BlockError):
+        ts_model.clock_offset(wave, 0.7e-9, 1.8)
 
 
 # calibration
