@@ -76,8 +76,8 @@ The figures by corner, from the same run:
 | ff_cold | 0.076 LSB | 0.090 LSB | 0.022 LSB | 0.024 LSB | 67.5 dB | 67.5 dB | 1.426 ns | 0.066 LSB | 46.5 deg | 13.8 % |
 
 The model error is model_dnl_error_lsb, the largest code-by-code DNL difference on the same ramp.
-At ss_cold it sits at code 193 and 225, where the transistor ramp's own carries move by up to
-0.03 LSB with the solver's tolerance (see Simulation cost).
+At ss_cold it sits at codes 193 and 225, and its cause is not traced yet. The solver's tolerance
+moves the ramp's carries by up to 0.03 LSB (see Simulation cost), too little to explain it.
 
 The first circuit, with a clocked driver output stage and the array as a schematic with estimated
 wire loads, read settle 3.23 to 3.65 ns and a glitch of 0.5 to 1.3 LSB at every clock edge. The
@@ -171,7 +171,7 @@ and the same header as the bench that calls them:
 | block run | what it gives the model |
 | --- | --- |
 | ts_bias, the array and the binary cells, DC with outp held at 50 and 100 mV | each cell's current and output conductance |
-| ts_core with its own bias into the real loads, 65 updates | the charge that each cell adds beyond an ideal step, in the update it switches in and in the one before |
+| ts_core with its own bias into the real loads, 97 updates | the charge that each cell adds beyond an ideal step, in the update before its edge, its own and the next |
 | the array, one data driver and one pulse driver, once for each class's step setting | the charge of the calibration pulse in the update before, its own and the next |
 | the detector, 600 ns from the supply ramp | c[1:0] and the time of ref_ok |
 | ts_cal_logic in Icarus | the step setting of each class in the range |
@@ -186,6 +186,24 @@ turns on only in a major carry, and the carry's timing differs from that of the 
 alone, so the block run measures each unary turn-on as the carry into it
 (doc/notes/model-carry-timing.md).
 
+The ts_core block run holds every code for three updates and stores three windows of each move:
+the update before its edge, its own and the next. It fails if the update after the last move's
+windows still holds more than 0.01 LSB of charge, and likewise if the run is not settled before
+the first move. It measures these transitions, each from a code with no other cell moving:
+
+| transition | from and to |
+| --- | --- |
+| binary cell b on | 0 to 2^b |
+| binary cell b off | 2^b to 0 |
+| unary cell k on | 32k + 31 to 32(k + 1), the major carry, less the five binary turn-offs measured alone |
+| unary cell k off | 32(k + 1) to 32k, with the binary cells off |
+| calibration pulse of each class | unary cell 0 on from code 0, once with and once without the pulse |
+
+Every other transition is the sum of these. A tone also turns unary cells on with the binary cells
+moving in other ways, moves two unary cells at one edge, turns them off with binary cells turning
+on, and moves binary cells at every output level, none of which a block run measures. The tone
+bench below compares the two on the same codes.
+
 The linearity bench runs the block runs and the model on its own ramp after the transistor ramp,
 on nominal devices, and prints model_dnl_error_lsb, the largest code-by-code difference between the
 two DNLs. The model bench (benches/model.py) runs its own block runs and a 4096-update tone of 205
@@ -199,10 +217,52 @@ spur at bin 865, so the six runs at 67.5 dB show no distortion above the floor. 
 therefore also prints hd2_dbc and hd3_dbc, the second and third harmonics folded into DC to
 100 MHz, relative to the fundamental. The block runs and the model take 35 to 52 s of CPU time a
 run, most of it the ts_core transient.
+
+Run R is the model bench again with the three-update block runs (`signoff sim
+signoff/tinfoil_steer.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 1` at commit
+3eb4b86, model from block runs on the schematic with the extracted array, no package):
+
+| corner | SFDR 1 mA | hd2 1 mA | hd3 1 mA | SFDR 2 mA | hd2 2 mA | hd3 2 mA |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 67.5 dB | -74.8 dBc | -78.0 dBc | 67.5 dB | -68.4 dBc | -77.9 dBc |
+| ss_cold | 67.5 dB | -68.1 dBc | -79.0 dBc | 64.0 dB | -64.0 dBc | -73.1 dBc |
+| ss_hot | 67.5 dB | -73.2 dBc | -74.5 dBc | 66.7 dB | -66.7 dBc | -73.4 dBc |
+| ff_cold | 67.5 dB | -86.6 dBc | -77.8 dBc | 67.5 dB | -77.0 dBc | -79.5 dBc |
+
+The second harmonic comes from the unary cells, whose turn-off removes 0.15 to 0.48 LSB updates
+more differential charge than their turn-on adds at ss_cold, and from the calibration pulse, which
+runs at turn-on only. It stays above -70 dBc at tt, ss_cold and ss_hot in the 2 mA range and is
+not removed yet (doc/notes/model-second-harmonic.md).
 The self-checking logic bench (tests/logic/tb_ts_cal_logic.sv) runs ts_cal_logic with the model in
 both ranges, from hand-written case files in tests/cases, and checks beside the logic's pins that
 every calibration pulse lands in the model's output in the right update, for the right cell and
 with the charge of the logic's class.
+
+## Tone on transistors
+
+`make tone` runs the whole circuit on transistors through a coherent tone of 1024 updates and 51
+cycles (9.96 MHz at 200 MS/s), after eight updates of the same tone to settle, and then the model
+on the same codes from its own block runs at the same corner (benches/tone.py, outside CI). A
+tone leaves the LSB driver still in about half of its updates, so the windows open at a fixed
+offset after each rising edge of the clock pin. The offset is the block runs' delay from the clock
+pin to the LSB driver's crossing, and the model's windows, which start at its clock edges, hold the
+block runs' charges at that same offset. Both records go through the same spectrum, and the bench
+prints SFDR, hd2 and hd3 for each, their differences and the largest update-by-update difference.
+
+Ideal 8-bit codes of this tone give 65.8 dB SFDR (largest spur at bin 415), hd2 -96.3 dBc and hd3
+-78.6 dBc, so an SFDR near 66 dB is the quantisation floor and hd2 is the figure that shows
+distortion. Run Q is `signoff sim benches/tone.toml tone --corner tt --at range_ma=2` and the same
+with range_ma=1, on the tree of commit e1d79f6 (transistors: schematic with the extracted array,
+package without decoupling; model from block runs without the package):
+
+| corner | range | SFDR, transistors | SFDR, model | hd2, transistors | hd2, model | hd3, transistors | hd3, model | largest update difference |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 2 mA | 66.2 dB | 66.2 dB | -71.8 dBc | -68.7 dBc | -81.5 dBc | -76.5 dBc | 0.147 LSB |
+
+The clock-pin offset was 0.660 ns at tt, and the LSB driver crossed 0.648 ns after the clock pin
+on average over the tone's own moves. One tone takes about 40 CPU minutes at tt on a busy machine.
+ss_cold, ss_hot and ff_cold have not been run yet. The model's second harmonic and its cause are
+in doc/notes/model-second-harmonic.md.
 
 ## Planted faults
 
@@ -320,10 +380,15 @@ run J, 72 CPU minutes for the eight runs):
 
 The largest change is 0.034 LSB (ss_cold, 1 mA), small against the 0.5 LSB limit but larger than a
 step unit of the calibration, which is why the calibration table is made at the tighter tolerance.
-The bench also prints the DNL of the values settled at the end of each update, which no row judges.
-It reads 0.17 to 0.24 LSB in the 1 mA range and 0.05 to 0.14 LSB in the 2 mA range in run I, and
-its cause has not been analysed yet. The rows judge the mean over each update, which is the charge
-that each sample delivers.
+The bench also prints settled_dnl_lsb, the DNL of the values settled at the end of each update,
+which no row judges. Each value is the mean over the last fifth of the period before the clock edge
+that launches the next code, taken from the bench's clock. Up to run I the window ended at the next
+crossing of the LSB driver's outputs, 0.6 to 0.9 ns after that edge, so it took in the next
+transition and read 0.17 to 0.24 LSB in the 1 mA range. With the window closed by the clock edge,
+the nominal run at tt reads 0.059 LSB in the 1 mA range and 0.047 LSB in the 2 mA range (run P,
+`signoff sim signoff/tinfoil_steer.toml linearity --corner tt --samples 0 -j 1` on the tree of
+commit e1d79f6, schematic with the extracted array, package without decoupling). The rows judge
+the mean over each update, which is the charge that each sample delivers.
 
 ## Using it
 
