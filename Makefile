@@ -82,8 +82,8 @@ crossings: netlists
 	signoff sim benches/crossings.toml detector startup loop fullscale step function --corner $(CROSSINGS) -j $(JOBS)
 
 # tone: the whole circuit on transistors through a coherent tone of 1024 updates, and the model on the
-# same codes, at each locked corner and both ranges, outside CI. One run takes about an hour of CPU;
-# the table goes to build/signoff/tone/spec/table.md.
+# same codes, at each locked corner and both ranges, outside CI. One run at tt takes under an hour;
+# each run prints its figures, and keeps them with tone.csv in build/signoff/tone.sim.tone/spec/tone.
 TONE_CORNERS ?= tt,ss_cold,ss_hot,ff_cold
 tone: netlists
 	signoff sim benches/tone.toml tone --corner $(TONE_CORNERS) --at range_ma=1,2 -j $(JOBS)

@@ -64,7 +64,9 @@ ss_cold, 1.915 ns at ss_hot, 1.469 ns at ff_cold, the same step deck as in the w
 which reads 0.04 to 0.07 ns less, a difference not traced yet) and its layout fault. Two items of
 the design stay open in signoff/pending outside the table: calibration_halving (the calibrated
 carry error is not half the raw one at the slow and fast corners) and crossing_comparator_loop (no
-loop crossing at one resistor crossing), both described below.
+loop crossing at one resistor crossing), both described below. Since the package went into the
+harness, model_dnl_agreement is missed at tt (0.271 LSB in the 1 mA range, run P) and stands in
+signoff/pending too (doc/notes/model-agreement-package.md).
 
 The figures by corner, from the same run:
 
