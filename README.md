@@ -65,7 +65,8 @@ which reads 0.04 to 0.07 ns less, a difference not traced yet) and its layout fa
 the design stay open in signoff/pending outside the table: calibration_halving (the calibrated
 carry error is not half the raw one at the slow and fast corners) and crossing_comparator_loop (no
 loop crossing at one resistor crossing), both described below. Since the package went into the
-harness, model_dnl_agreement is missed at tt (0.271 LSB in the 1 mA range, run P) and stands in
+harness, model_dnl_agreement is missed at tt (0.271 LSB in the 1 mA range, run P) and at ss_cold
+(0.284 LSB, 1 mA, run T) and stands in
 signoff/pending too (doc/notes/model-agreement-package.md).
 
 The figures by corner, from the same run:
@@ -259,10 +260,13 @@ package without decoupling; model from block runs without the package):
 
 | corner | range | SFDR, transistors | SFDR, model | hd2, transistors | hd2, model | hd3, transistors | hd3, model | largest update difference |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1 mA | 66.1 dB | 66.1 dB | -76.4 dBc | -75.4 dBc | -75.2 dBc | -75.8 dBc | 0.169 LSB |
 | tt | 2 mA | 66.2 dB | 66.2 dB | -71.8 dBc | -68.7 dBc | -81.5 dBc | -76.5 dBc | 0.147 LSB |
 
-The clock-pin offset was 0.660 ns at tt, and the LSB driver crossed 0.648 ns after the clock pin
-on average over the tone's own moves. One tone takes about 40 CPU minutes at tt on a busy machine.
+At tt the model's second harmonic is 1.1 dB (1 mA) and 3.1 dB (2 mA) above the transistors', so
+the model's hd2 is on the safe side there, while single updates differ by up to 0.17 LSB. The
+clock-pin offset was 0.660 ns in both ranges, and the LSB driver crossed 0.648 ns after the clock
+pin on average over the tone's own moves. One tone takes about 40 CPU minutes at tt on a busy machine.
 ss_cold, ss_hot and ff_cold have not been run yet. The model's second harmonic and its cause are
 in doc/notes/model-second-harmonic.md.
 
@@ -389,7 +393,9 @@ crossing of the LSB driver's outputs, 0.6 to 0.9 ns after that edge, so it took 
 transition and read 0.17 to 0.24 LSB in the 1 mA range. With the window closed by the clock edge,
 the nominal run at tt reads 0.059 LSB in the 1 mA range and 0.047 LSB in the 2 mA range (run P,
 `signoff sim signoff/tinfoil_steer.toml linearity --corner tt --samples 0 -j 1` on the tree of
-commit e1d79f6, schematic with the extracted array, package without decoupling). The rows judge
+commit e1d79f6, schematic with the extracted array, package without decoupling), and 0.032 LSB at
+ss_cold in the 1 mA range (run T, the same command with `--corner ss_cold --at range_ma=1` at
+commit 3eb4b86). The rows judge
 the mean over each update, which is the charge that each sample delivers.
 
 ## Using it

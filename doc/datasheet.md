@@ -77,7 +77,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) a
 | settled conversion error | held codes with major carries, both ranges | 0.049 LSB | 0.060 LSB | 0.25 LSB at tt, 0.5 LSB | schematic, extracted array | M, ss_cold |
 | SFDR | 10.01 MHz tone, 200 MS/s, DC to 100 MHz, both ranges | 67.5 dB | 62.9 dB | 48 dB | model | M, ss_cold |
 | second harmonic | 10.01 MHz tone, 200 MS/s, both ranges | -68.4 dBc | -64.0 dBc | | model | R, ss_cold, 2 mA |
-| settled DNL | nominal ramp, last fifth of each update before the next clock edge, tt | 0.059 LSB | | | schematic, extracted array, package without decoupling | P, 1 mA |
+| settled DNL | nominal ramp, last fifth of each update before the next clock edge | 0.059 LSB | 0.032 LSB at ss_cold, 1 mA | | schematic, extracted array, package without decoupling | P (tt, 1 mA), T (ss_cold, 1 mA) |
 | model against transistors | largest code-by-code DNL difference on the same ramp | 0.027 LSB | 0.110 LSB | 0.15 LSB | model and schematic | M, ss_cold, 1 mA |
 | power | 10 MHz tone, 2 mA range, both supplies | 5.92 mW | | 10 mW | schematic, extracted array | M, tt only |
 | headroom at code 255 | smallest VDS - Vdsat of a source or cascode | 222 mV | 172 mV | | schematic, extracted array | M, ss_cold |
@@ -105,7 +105,8 @@ removes more charge than the turn-on adds (doc/notes/model-second-harmonic.md).
 
 The settled DNL is taken from the last fifth of each update, closed by the clock edge that
 launches the next code. It reads 0.059 LSB in the 1 mA range and 0.047 LSB in the 2 mA range at tt
-(run P, `signoff sim signoff/tinfoil_steer.toml linearity --corner tt --samples 0 -j 1`), on the
+(run P, `signoff sim signoff/tinfoil_steer.toml linearity --corner tt --samples 0 -j 1`) and
+0.032 LSB at ss_cold in the 1 mA range (run T, the same with `--corner ss_cold --at range_ma=1`), on the
 harness with the package and without on-chip decoupling, where the same run reads a DNL of 0.238
 and 0.147 LSB against 0.059 and 0.065 LSB in run M on ideal supplies
 (doc/notes/model-agreement-package.md).

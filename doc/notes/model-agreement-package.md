@@ -8,6 +8,9 @@ inside the IP yet), the nominal linearity run at tt misses the model agreement r
 | 1 mA | 0.238 LSB | 0.059 LSB | 0.066 LSB | 0.271 LSB | 32 |
 | 2 mA | 0.147 LSB | 0.047 LSB | 0.076 LSB | 0.174 LSB | 32 |
 
+At ss_cold in the 1 mA range (run T, `--corner ss_cold --at range_ma=1` at commit 3eb4b86) the DNL
+reads 0.270 LSB at code 32, the settled DNL 0.032 LSB and the model error 0.284 LSB at code 32.
+
 Run P is `signoff sim signoff/tinfoil_steer.toml linearity --corner tt --samples 0 -j 1` on the
 tree of commit e1d79f6 (schematic with the extracted array, package without decoupling). Run M,
 on the ideal supplies, read DNL 0.059 and 0.065 LSB and a model error of 0.027 and 0.022 LSB.
