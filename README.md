@@ -255,8 +255,9 @@ prints SFDR, hd2 and hd3 for each, their differences and the largest update-by-u
 Ideal 8-bit codes of this tone give 65.8 dB SFDR (largest spur at bin 415), hd2 -96.3 dBc and hd3
 -78.6 dBc, so an SFDR near 66 dB is the quantisation floor and hd2 is the figure that shows
 distortion. Run Q is `signoff sim benches/tone.toml tone --corner tt --at range_ma=2` and the same
-with range_ma=1, on the tree of commit e1d79f6 (transistors: schematic with the extracted array,
-package without decoupling; model from block runs without the package):
+with range_ma=1, on the tree of commit e1d79f6. The transistors are the schematic with the extracted
+array, in the harness with the package and without on-chip decoupling. The model's block runs have
+no package.
 
 | corner | range | SFDR, transistors | SFDR, model | hd2, transistors | hd2, model | hd3, transistors | hd3, model | largest update difference |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -266,7 +267,7 @@ package without decoupling; model from block runs without the package):
 At tt the model's second harmonic is 1.1 dB (1 mA) and 3.1 dB (2 mA) above the transistors', so
 the model's hd2 is on the safe side there, while single updates differ by up to 0.17 LSB. The
 clock-pin offset was 0.660 ns in both ranges, and the LSB driver crossed 0.648 ns after the clock
-pin on average over the tone's own moves. One tone takes about 40 CPU minutes at tt on a busy machine.
+pin on average over the tone's own moves. One tone at tt took under an hour on a shared machine.
 ss_cold, ss_hot and ff_cold have not been run yet. The model's second harmonic and its cause are
 in doc/notes/model-second-harmonic.md.
 
