@@ -17,13 +17,32 @@ xcompb vdda_det 0 isense_b iref_b c1 ts_rgc_comparator
 xloada c0 0 0 vdda_det vdda_det c0_load sky130_fd_sc_hd__inv_1
 xloadb c1 0 0 vdda_det vdda_det c1_load sky130_fd_sc_hd__inv_1
 
-* replica for the sensed ratios, outputs held at the comparators' input levels
+* comparators at the trip
+* A third reference, sensor and comparator pair on a steady supply, with each compare node held
+* at mid-supply, where the comparator resolves. Their inputs give the level at which the replica
+* below holds its sensor outputs, and the input impedance from a 1 A AC current into each input.
+vtrip trip_in 0 {vdd}
+xtfeed trip_in vdda_trip 0 sky130_fd_pr__res_high_po W=5 L=1 mult=10 m=10
+xtref vdda_trip 0 tiref_a tiref_b tvref tref_ok ts_pnp_ref
+xtsensor vdda_trip 0 tvref tsense_a tsense_b ts_pmos_sensor
+xtcompa vdda_trip 0 tsense_a tiref_a tc0 ts_rgc_comparator
+xtcompb vdda_trip 0 tsense_b tiref_b tc1 ts_rgc_comparator
+vthold_a tiref_a 0 {vdd/2}
+vthold_b tiref_b 0 {vdd/2}
+izin_a 0 tsense_a dc 0 ac 0
+izin_b 0 tsense_b dc 0 ac 0
+
+* replica for the sensed ratios, outputs held at the comparators' input levels at the trip
+* The booster holds that level one VSG below the supply, from 0.41 V (ff, 85 C) to 0.77 V (ss, -40 C)
+* below it, so the replica follows the trip copy instead of a fixed drop.
 vreplica replica_in 0 pwl(0 0 100n {vdd})
 xrfeed replica_in rsupply 0 sky130_fd_pr__res_high_po W=5 L=1 mult=10 m=10
 xrref rsupply 0 riref_a riref_b rvref rref_ok ts_pnp_ref
 xrsensor rsupply 0 rvref risense_a risense_b ts_pmos_sensor
-vsense_a risense_a 0 {vdd-0.76}
-vsense_b risense_b 0 {vdd-0.76}
+vsense_a risense_a rlevel_a 0
+vsense_b risense_b rlevel_b 0
+elevel_a rlevel_a 0 tsense_a 0 1
+elevel_b rlevel_b 0 tsense_b 0 1
 viref_a riref_a 0 {vdd/2}
 viref_b riref_b 0 {vdd/2}
 
@@ -85,9 +104,19 @@ xhloadb hc1 0 0 vdda_hyst vdda_hyst hc1_load sky130_fd_sc_hd__inv_1
 .meas tran input_b find v(isense_b) at=2.9u
 
 .save v(c0) v(c1) i(vsupply) i(vsense_a) i(vsense_b) i(viref_a) i(viref_b) v(isense_a) v(isense_b)
-+ v(sweep) v(hc0) v(hc1)
++ v(sweep) v(hc0) v(hc1) v(tsense_a) v(tsense_b)
 
 .control
 set num_threads=1
+
+* input impedance at 1 kHz, one comparator at a time
+alter izin_a acmag=1
+ac dec 10 100 10k
+meas ac zin_a_ohm find vm(tsense_a) at=1e3
+alter izin_a acmag=0
+alter izin_b acmag=1
+ac dec 10 100 10k
+meas ac zin_b_ohm find vm(tsense_b) at=1e3
+alter izin_b acmag=0
 .endc
 .end

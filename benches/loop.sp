@@ -1,11 +1,19 @@
 tinfoil-steer detector loop margins, each loop cut by a large L with its real loads
 
-* Copies of ts_rgc_comparator and ts_pnp_ref, each with one gate lifted onto loop_in and the
-* lifted gate kept as a load on its own net. Keep these in step with the schematics.
+* Copies of ts_rgc_comparator and ts_pnp_ref, each with one gate lifted onto loop_in. Keep these
+* in step with the schematics.
+* A load copy (*_load) stands for the lifted gate: its gate sits on the net that was cut, and its
+* source and drain follow their true nodes through unity VCVS (e*), so it is biased and swings as in
+* the circuit while its own current stays out of the loop. Wired straight onto the true drain, it
+* would carry the device's current a second time and close the loop around the cut.
 .subckt loop_rgc_cut vdda vssa isense iref out loop_in
-XMA cgate loop_in vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMA_load isense isense isense vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XRB cgate vssa vssa sky130_fd_pr__res_high_po W=0.35 L=100 mult=1 m=1
+XMA cgate loop_in vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
+XMA_load cgate_copy isense vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
+ecgate cgate_copy 0 cgate 0 1
+XMNL cgate vbn vssa vssa sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMNB vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XRBB vbn vdda vssa sky130_fd_pr__res_high_po W=0.35 L=600 mult=1 m=1
+XCC cgate vssa sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 XMC iref cgate isense isense sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 XMPO1 ybar iref vdda vdda sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 XMNO1 ybar iref vssa vssa sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
@@ -20,7 +28,9 @@ XMP1 loop_out pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=64 nf=1 ad=18.56
 XMP2 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
 XMN1 loop_out loop_out emit1 vssa sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 mult=1 m=1
 XMN2 pgate loop_in emit2 vssa sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 mult=1 m=1
-XMN2_load loop_out loop_out loop_out vssa sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 mult=1 m=1
+XMN2_load pgate_copy loop_out emit2_copy vssa sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 mult=1 m=1
+epgate pgate_copy 0 pgate 0 1
+eemit2 emit2_copy 0 emit2 0 1
 XQ1 vssa vssa emit1 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=2 mult=2
 XQ2 vssa vssa qptat sky130_fd_pr__pnp_05v5_W3p40L3p40 m=4 mult=4
 XR1A vtap emit2 vssa sky130_fd_pr__res_high_po W=1.41 L=443 mult=1 m=1
@@ -38,7 +48,8 @@ XMNA iref_a ngate srca vssa sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=
 XRA vssa srca vssa sky130_fd_pr__res_high_po W=1.41 L=557.1 mult=1 m=1
 XMNB iref_b ngate srcb vssa sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=5 m=5
 XRB vssa srcb vssa sky130_fd_pr__res_high_po W=1.41 L=418.2 mult=1 m=1
-XCN ngate vssa sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
+XCN nzero vssa sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
+XRZ ngate nzero vssa sky130_fd_pr__res_high_po W=0.35 L=20 mult=1 m=1
 XMPK oksense pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 mult=1 m=1
 XROK vssa oksense vssa sky130_fd_pr__res_high_po W=0.35 L=200 mult=1 m=1
 XMPI1 okbar oksense vdda vdda sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
@@ -66,7 +77,9 @@ XR2 qptat emit2 vssa sky130_fd_pr__res_high_po W=0.35 L=1070 mult=1 m=1
 XMPT otail pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=96 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0 mult=1 m=1
 XMPA omir vtap otail otail sky130_fd_pr__pfet_01v8 L=1 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
 XMPB ngate loop_in otail otail sky130_fd_pr__pfet_01v8 L=1 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
-XMPB_load otail loop_out otail otail sky130_fd_pr__pfet_01v8 L=1 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
+XMPB_load ngate_copy loop_out otail_copy otail sky130_fd_pr__pfet_01v8 L=1 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
+engate ngate_copy 0 ngate 0 1
+eotail otail_copy 0 otail 0 1
 XMNL1 omir omir vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XMNL2 ngate omir vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XMNV vref ngate loop_out vssa sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=30 m=30
@@ -76,7 +89,8 @@ XMNA iref_a ngate srca vssa sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=
 XRA vssa srca vssa sky130_fd_pr__res_high_po W=1.41 L=557.1 mult=1 m=1
 XMNB iref_b ngate srcb vssa sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=5 m=5
 XRB vssa srcb vssa sky130_fd_pr__res_high_po W=1.41 L=418.2 mult=1 m=1
-XCN ngate vssa sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
+XCN nzero vssa sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
+XRZ ngate nzero vssa sky130_fd_pr__res_high_po W=0.35 L=20 mult=1 m=1
 XMPK oksense pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 mult=1 m=1
 XROK vssa oksense vssa sky130_fd_pr__res_high_po W=0.35 L=200 mult=1 m=1
 XMPI1 okbar oksense vdda vdda sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
