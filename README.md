@@ -25,7 +25,10 @@ parallel devices merged), and every other block from its schematic: the leaf net
 and the synthesised logic as hd cells, in ngspice 45 with the sky130A models. The model rows come
 from model/ts_dac_model.sv in Icarus, with its parameters from block runs of the same netlists at
 the same corner. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C), ff_cold
-(1.9 V, -40 C). Mismatch is 10 fixed-seed samples at tt.
+(1.9 V, -40 C). Mismatch is 10 fixed-seed samples at tt. The detector rows (loop_margin,
+reference_startup and the booster, detector, hysteresis and slow-ramp rows) are the exception: the
+comparators and the vref amplifier changed after run M, and those rows come from the detector runs
+of commit a28596f (see Detector below).
 
 | row | limit | worst | where | source | status |
 | --- | --- | --- | --- | --- | --- |
@@ -38,8 +41,8 @@ the same corner. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 
 | function_typical, both ranges | at most 0.25 LSB | 0.049 LSB | tt, 2 mA | schematic, extracted array | met |
 | function, every corner | at most 0.5 LSB | 0.060 LSB | ss_cold, 2 mA | schematic, extracted array | met |
 | process_class | within 0.5 | 0 at every corner | both ranges | schematic | met |
-| loop_margin | at least 45 deg | 46.5 deg | ff_cold | schematic | met |
-| reference_startup | at most 300 ns | 90.1 ns | ss_hot | schematic | met |
+| loop_margin | at least 45 deg | 62.6 deg | ff_cold | schematic | met |
+| reference_startup | at most 300 ns | 109.1 ns | ss_hot | schematic | met |
 | sfdr, both ranges | at least 48 dB | 62.9 dB | ss_cold, 2 mA | model | met |
 | sfdr_stretch (stretch) | at least 55 dB | 62.9 dB | ss_cold, 2 mA | model | met |
 | model_dnl_agreement, both ranges | at most 0.15 LSB | 0.110 LSB | ss_cold, 1 mA, code 193 | model against schematic | met |
@@ -49,11 +52,12 @@ the same corner. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 
 | logic_setup_slack | at least 0 ns | +0.261 ns | flow's slow and fast corners | layout of the logic | met |
 | logic_hold_slack | at least 0 ns | +0.143 ns | flow's slow and fast corners | layout of the logic | met |
 | feedthrough (project row) | at most 0.25 LSB | 0.066 LSB | ff_cold | schematic, extracted array | met |
+| comparator_booster_gain_a and _b (project rows) | at least 20 dB | 34.8 dB | ss_cold | schematic | met |
 | detector_margin (project row) | at least 8 % | 12.7 % | tt | schematic | met |
-| detector_margin_typical_range (project row) | at least 8 % | 9.87 % | tt, 85 C, 1.9 V | schematic | met |
+| detector_margin_typical_range (project row) | at least 8 % | 10.2 % | tt, 85 C, 1.9 V | schematic | met |
 | detector_class_typical_range (project row) | within 0.5 | 0 | tt, -40 and 85 C, 1.7 and 1.9 V | schematic | met |
-| comparator_hysteresis_a and _b (project rows) | 0.5 to 3 % | 1.73 to 1.98 % | every corner | schematic | met |
-| comparator hysteresis over the typical range (project rows) | 0.5 to 3 % | 1.75 to 1.91 % | tt, -40 and 85 C, 1.7 and 1.9 V | schematic | met |
+| comparator_hysteresis_a and _b (project rows) | 0.5 to 3 % | 1.56 to 1.87 % | every corner | schematic | met |
+| comparator hysteresis over the typical range (project rows) | 0.5 to 3 % | 1.51 to 1.76 % | tt, -40 and 85 C, 1.7 and 1.9 V | schematic | met |
 | slow_ramp_class (project row) | within 0.5 | 0 at every corner | 10 us supply ramp | schematic | met |
 | unit_sigma_ratio (project row) | 0.12 to 0.25 | 0.167 | tt, mean of 10 seeds | extracted array | met |
 
@@ -61,19 +65,19 @@ In run M both configurations give SIGNOFF PASS. signoff/tinfoil_steer.toml passe
 its table, its lock and its three planted faults. signoff/ts_unary_array.toml passes DRC in the
 KLayout deck and in Magic, LVS, extraction, 11,444 um², its settle row (1.640 ns at tt, 1.901 ns at
 ss_cold, 1.915 ns at ss_hot, 1.469 ns at ff_cold, the same step deck as in the whole configuration,
-which reads 0.04 to 0.07 ns less, a difference not traced yet) and its layout fault. Two items of
-the design stay open in signoff/pending outside the table: calibration_halving (the calibrated
-carry error is not half the raw one at the slow and fast corners) and crossing_comparator_loop (no
-loop crossing at one resistor crossing), both described below.
+which reads 0.04 to 0.07 ns less, a difference not traced yet) and its layout fault. One item of
+the design stays open in signoff/pending outside the table: calibration_halving (the calibrated
+carry error is not half the raw one at the slow and fast corners), described below.
 
-The figures by corner, from the same run:
+The figures by corner, from the same run except the loop and detector margins, which come from the
+detector runs:
 
 | corner | DNL 1 mA | DNL 2 mA | model error 1 mA | model error 2 mA | SFDR 1 mA | SFDR 2 mA | settle | feedthrough | loop margin | detector margin |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.059 LSB | 0.065 LSB | 0.027 LSB | 0.022 LSB | 67.5 dB | 67.5 dB | 1.582 ns | 0.058 LSB | 58.2 deg | 12.7 % |
-| ss_cold | 0.123 LSB | 0.118 LSB | 0.110 LSB | 0.098 LSB | 67.5 dB | 62.9 dB | 1.830 ns | 0.051 LSB | 58.9 deg | 29.4 % |
-| ss_hot | 0.055 LSB | 0.062 LSB | 0.043 LSB | 0.033 LSB | 67.5 dB | 66.1 dB | 1.843 ns | 0.048 LSB | 62.8 deg | 24.7 % |
-| ff_cold | 0.076 LSB | 0.090 LSB | 0.022 LSB | 0.024 LSB | 67.5 dB | 67.5 dB | 1.426 ns | 0.066 LSB | 46.5 deg | 13.8 % |
+| tt | 0.059 LSB | 0.065 LSB | 0.027 LSB | 0.022 LSB | 67.5 dB | 67.5 dB | 1.582 ns | 0.058 LSB | 70.8 deg | 12.7 % |
+| ss_cold | 0.123 LSB | 0.118 LSB | 0.110 LSB | 0.098 LSB | 67.5 dB | 62.9 dB | 1.830 ns | 0.051 LSB | 73.7 deg | 29.4 % |
+| ss_hot | 0.055 LSB | 0.062 LSB | 0.043 LSB | 0.033 LSB | 67.5 dB | 66.1 dB | 1.843 ns | 0.048 LSB | 72.3 deg | 24.9 % |
+| ff_cold | 0.076 LSB | 0.090 LSB | 0.022 LSB | 0.024 LSB | 67.5 dB | 67.5 dB | 1.426 ns | 0.066 LSB | 62.6 deg | 13.8 % |
 
 The model error is model_dnl_error_lsb, the largest code-by-code DNL difference on the same ramp.
 At ss_cold it sits at code 193 and 225, where the transistor ramp's own carries move by up to
@@ -83,6 +87,28 @@ The first circuit, with a clocked driver output stage and the array as a schemat
 wire loads, read settle 3.23 to 3.65 ns and a glitch of 0.5 to 1.3 LSB at every clock edge. The
 static driver output took feedthrough to 0.05 to 0.07 LSB and settle to 1.4 to 1.8 ns
 (doc/notes/ts_latch_driver-clocked-output.md).
+
+### Detector
+
+The comparators' booster got an active load and a capacitor on cgate, and the vref amplifier a
+nulling resistor in series with CN (doc/notes/ts_rgc_comparator-booster-gain.md). The detector
+benches were rerun on the schematic at commit a28596f, one bench at a time, with
+`signoff sim signoff/tinfoil_steer.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold -j 2` for the
+loop, detector, startup and slowramp benches:
+
+| corner | booster gain c0 / c1 | comparator margin c0 / c1 | vref amplifier margin | input impedance | detector margin | hysteresis c0 / c1 | start-up |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 38.4 / 38.5 dB | 78.5 / 78.4 deg | 70.8 deg | 256 ohm | 12.7 % | 1.60 / 1.59 % | 98.5 ns |
+| ss_cold | 34.8 / 34.9 dB | 85.6 / 85.3 deg | 73.7 deg | 397 ohm | 29.4 % | 1.87 / 1.83 % | 102.6 ns |
+| ss_hot | 38.6 / 38.6 dB | 77.1 / 76.7 deg | 72.3 deg | 510 ohm | 24.9 % | 1.70 / 1.69 % | 109.1 ns |
+| ff_cold | 38.2 / 38.3 dB | 78.9 / 78.5 deg | 62.6 deg | 137 ohm | 13.8 % | 1.58 / 1.56 % | 92.0 ns |
+
+The booster gain is the loop gain at DC with the compare node held at mid-supply, and the input
+impedance is read at 1 kHz at the same point. The two comparators carry the same sensed current
+there, so they show the same impedance. With the resistor-loaded booster of run M the gain was
+8.1 dB at tt and about 0 dB at ss_cold, and the input impedance 2.8 to 11.4 kohm. The worst loop
+is still the vref amplifier at ff_cold. The class is right at every corner and over the typical
+range, and the slow-ramp class is right at every corner.
 
 ## How it works
 
@@ -103,8 +129,11 @@ The detector compares a pfet_01v8_lvt sensor current with a pnp_05v5 and res_hig
 has a delta-VBE share. The sensor's drive is set by the reference through resistors of the same
 kind, so the resistor corner and most of the temperature drift cancel in the ratio. Two
 regulated-cascode comparators at trip ratios 0.75 and 1.0 give c0 (not slow) and c1 (fast). Each
-has about 1.8 % of hysteresis on its rising trip, so that c does not chatter when the sensed ratio
-sits at a trip, and ts_pnp_ref raises ref_ok once its amplifier has settled.
+has about 1.6 % of hysteresis on its rising trip, so that c does not chatter when the sensed ratio
+sits at a trip, and ts_pnp_ref raises ref_ok once its amplifier has settled. The cascode of each
+comparator is regulated by a one-transistor booster with an nfet current-source load, which holds
+the sensor's output 0.4 to 0.8 V below vdda and gives an input impedance of 140 to 510 ohm at the
+trip.
 
 ts_cal_logic holds reset until rst_n and ref_ok, releases it through a two-flop synchroniser,
 synchronises c[1:0] and counts 64 updates. The count restarts if c[1:0] moves in its second half,
@@ -250,37 +279,41 @@ came from the clocked driver output and the state tap on the latch node, and was
 `signoff sim benches/crossings.toml detector startup loop fullscale step function` at commit
 815c788, extracted array, schematic elsewhere): ss at -40 C and 1.9 V, ff at 85 C and 1.7 V, ss
 with low R and C and ff with high R and C at both temperature ends, and tt at both temperature and
-both supply ends.
+both supply ends. The detector, startup and loop rows below come from the same benches rerun at
+commit a28596f (`signoff sim benches/crossings.toml detector startup --corner ... -j 1` and
+`signoff sim benches/crossings.toml loop --corner ... -j 2`, with the ten crossings named as in the
+Makefile), and the other rows from run D.
 
 | figure | worst over the crossings | where |
 | --- | --- | --- |
 | process class | right at all ten | |
-| detector margin | 9.87 % | tt, 85 C, 1.9 V |
-| comparator hysteresis | 1.66 to 1.99 % | |
+| detector margin | 10.2 % | tt, 85 C, 1.9 V |
+| comparator hysteresis | 1.41 to 1.87 % | |
 | function error | 0.062 LSB | ss, -40 C, 1.9 V, 2 mA |
 | settle | 1.83 ns | ss with low R and C, 85 C |
 | feedthrough | 0.067 LSB | ff with high R and C, -40 C |
 | range ratio | 1.987 to 1.991 | |
-| reference start-up | 93.7 ns | ff with high R and C, -40 C |
-| loop margin | no value at ss with low R and C, -40 C | see below |
+| reference start-up | 118.9 ns | ff with high R and C, -40 C |
+| loop margin | 68.0 deg (vref amplifier) | ss with low R and C, -40 C |
+| comparator loop margin | 70.9 deg | ss with low R and C, 85 C |
+| booster gain | 32.2 dB | ss with low R and C, -40 C |
+| input impedance | 151 to 473 ohm | ff with high R and C at -40 C to ss with low R and C at 85 C |
 
-At ss with low R and C and -40 C the comparators' regulated-cascode loop gain falls to -4.3 dB, so
-the loop bench finds no unity-gain crossing. Below unity the loop is stable and the detector still
-reads slow with 42 % margin, but the booster no longer lowers the input impedance. This is listed
-in signoff/pending and not mended yet. The other nine crossings give 52.0 deg or more, the least at
-ff with high R and C and -40 C.
+In run D the booster's loop gain fell to -4.3 dB at ss with low R and C and -40 C, and the loop
+bench found no unity-gain crossing there. The booster now has an active load, whose gain does not
+follow the voltage left on cgate (doc/notes/ts_rgc_comparator-booster-gain.md).
 
 ## Simulation cost
 
-The whole circuit has 1427 MOS devices: 684 in the synthesised calibration logic and 6 in its clock
+The whole circuit has 1431 MOS devices: 684 in the synthesised calibration logic and 6 in its clock
 buffer, 456 in the 19 latch drivers, 24 in the hd inverters on the data drivers' q, 48 in the
 decoder, 98 device instances in the extracted unary array, 30 in the binary cells, 26 in the clock
-buffers, 40 in the detector and 15 in ts_bias. Magic extracts 454 devices from the array (224 unit
+buffers, 44 in the detector and 15 in ts_bias. Magic extracts 454 devices from the array (224 unit
 sources, 76 dummies whose terminals are all on vdda, and the cascodes, switches and calibration
 devices), and python/merge_parallel.py merges the parallel ones into 98 instances with m and mult
 equal to their count and drops the dummies. The plan allows about 1450 MOS with the array
 extracted. The array's schematic has the same 98 instances, so the circuit with it would also count
-1427, above the 1200 that the plan gives the schematic, but no bench simulates that netlist any more.
+1431, above the 1200 that the plan gives the schematic, but no bench simulates that netlist any more.
 The logic grew from 566 to 684 MOS with the restart limit and the step table, and each driver from
 20 to 24 MOS with its static output.
 

@@ -80,17 +80,21 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) a
 | power | 10 MHz tone, 2 mA range, both supplies | 5.92 mW | | 10 mW | schematic, extracted array | M, tt only |
 | headroom at code 255 | smallest VDS - Vdsat of a source or cascode | 222 mV | 172 mV | | schematic, extracted array | M, ss_cold |
 | process class | detector class against the corner's process | right | right at every corner | | schematic | M |
-| detector margin | sensed ratio from the trip it must not cross | 12.7 % | 12.7 % | 8 % | schematic | M, tt |
-| detector margin, typical die | -40 and 85 C, 1.7 and 1.9 V | | 9.87 % | 8 % | schematic | M, tt at 85 C and 1.9 V |
-| comparator hysteresis | rising over falling trip, both comparators | 1.8 % | 1.73 to 1.98 % | 0.5 to 3 % | schematic | M |
-| reference start-up | to 90 % of its current after the supply | 75.5 ns | 90.1 ns | 300 ns | schematic | M, ss_hot |
-| loop phase margin | worst loop of the IP | 58.2 deg | 46.5 deg | 45 deg | schematic | M, ff_cold |
+| detector margin | sensed ratio from the trip it must not cross | 12.7 % | 12.7 % | 8 % | schematic | a28596f, tt |
+| detector margin, typical die | -40 and 85 C, 1.7 and 1.9 V | | 10.2 % | 8 % | schematic | a28596f, tt at 85 C and 1.9 V |
+| comparator hysteresis | rising over falling trip, both comparators | 1.6 % | 1.56 to 1.87 % | 0.5 to 3 % | schematic | a28596f |
+| comparator booster gain | loop gain at DC at the trip, both comparators | 38.4 dB | 34.8 dB | 20 dB | schematic | a28596f, ss_cold |
+| comparator input impedance | at the trip, 1 kHz | 256 ohm | 510 ohm | | schematic | a28596f, ss_hot |
+| reference start-up | to 90 % of its current after the supply | 98.5 ns | 109.1 ns | 300 ns | schematic | a28596f, ss_hot |
+| loop phase margin | worst loop of the IP | 70.8 deg | 62.6 deg | 45 deg | schematic | a28596f, ff_cold |
 | calibration time | rst_n release at 40 ns to cal_done, linearity runs | 355 ns | 380 ns | | schematic, logic through d_cosim | M, ss_hot |
 | calibration logic timing | stock OpenROAD flow on sky130hd, slow and fast Liberty | | setup +0.261 ns, hold +0.143 ns | 0 ns | flow | M |
 | unary array area | drawn, 7 x 32 units | 11,444 um2 | | | layout | M |
 
-The mismatch figures are the worst of the 10 samples in each range. Gain error, headroom and the
-calibration time are given for the integrator and judged by no row.
+Rows marked a28596f come from the detector runs of that commit, made after the comparators' booster
+and the vref amplifier changed (README, Detector). The mismatch figures are the worst of the 10
+samples in each range. Gain error, headroom and the calibration time are given for the integrator
+and judged by no row.
 
 ## Curves
 
