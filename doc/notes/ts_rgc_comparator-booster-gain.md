@@ -20,7 +20,7 @@ MA is now 3/2 um at 0.86 uA (tt) with an active load MNL, an nfet_01v8 of 2/4 um
 
 The higher gain moves the loop's crossing up, so a MIM capacitor CC of 5x5 um (about 53 fF) on cgate sets the dominant pole. In a scratch copy of the loop bench without CC (not kept), the comparator loops crossed unity at 62 to 151 MHz with 16.0 to 25.5 deg of margin at tt, ss_hot and ff_cold.
 
-The loop bench's load copies were tied gate to drain to source, which shorted the gate capacitance that they stand for. They now sit with the gate on the cut net and the source and drain following their true nodes through unity VCVS. With these copies and the new comparators, the vref amplifier read 41.9 deg at ff_cold, below the 45 deg of loop_margin. Two repairs were tried in scratch copies of the loop bench and the startup bench:
+Two of the loop bench's load copies (XMA_load, XMN2_load) had gate, drain and source tied together, which shorted the gate capacitance that they stand for. Every load copy now sits with the gate on the cut net and the source and drain following their true nodes through unity VCVS. With these copies and the new comparators, the vref amplifier read 41.9 deg at ff_cold, below the 45 deg of loop_margin. Two repairs were tried in scratch copies of the loop bench and the startup bench:
 
 | vref amplifier compensation | margin at ff_cold | reference start-up at ss_hot |
 | --- | --- | --- |
