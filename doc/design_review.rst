@@ -254,3 +254,115 @@ The model was then built and held to the transistor ramp. These are the faults f
      - The linearity bench copies the vvp beside its deck and names it by a relative path
        (doc/notes/linearity-cosim-path-case.md).
      - CI on a clean clone under a folder with capitals.
+
+The landed circuit was then run with a package in every supply and ground pin, and read again
+for the package, the decoupling and the cost of proof. Figures come from the extracted array and
+the extracted ts_decap, the rest schematic, with the package of benches/harness.spice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - T1
+     - high
+     - With 1 nH and 0.1 ohm in each of vdda, vssa, vddd and vssd and no decoupling in the IP,
+       vddd bounced 71 mV peak to peak at every clock edge, feedthrough read 3.6 to 8.2 LSB and
+       settle 3.4 to 3.9 ns.
+     - The harness models the package (ts_package: board decoupling of 200 pF with 0.5 nH and
+       0.1 ohm, 1 nH and 0.1 ohm in every pin, separate returns, sources and loads on the board's
+       ground). ts_decap (122 pF direct, 913 pF behind 2.55 ohm) is placed once in each domain.
+       The vddd bounce falls to 4.5 to 5.6 mV, feedthrough to 0.127 to 0.173 LSB and settle to
+       1.51 to 1.96 ns (doc/ts_decap.md).
+     - ``settle_decoupled`` and ``feedthrough_decoupled`` in signoff/ts_decap.toml at every corner,
+       and every bench of signoff/tinfoil_steer.toml with the package.
+   * - T2
+     - medium
+     - The settled DNL averaged a window that ran past the next clock edge into the next
+       transition, and read up to 0.42 LSB.
+     - The window is closed by the clock edge that launches the next code, taken from the bench's
+       clock. The settled DNL reads 0.04 to 0.06 LSB at tt.
+     - a ts_measure test whose waveform carries a disturbance right after every edge.
+   * - T3
+     - medium
+     - The model's carry charges were measured on the ramp that then judged them, so the agreement
+       row was partly true by construction.
+     - ``make tone`` runs the whole circuit on transistors through a 1024-update tone and the model
+       on the same codes. At tt hd2 reads -76.4 and -71.8 dBc on the transistors against -75.4 and
+       -68.7 dBc in the model (1 and 2 mA).
+     - ``make tone``, outside CI. The slow and fast corners are not run yet (signoff/pending).
+   * - T4
+     - medium
+     - The model bench's SFDR sat at the quantisation floor of its tone in most runs, and the
+       second harmonic set 62.9 dB at ss_cold, 2 mA.
+     - The bench prints hd2_dbc and hd3_dbc, and the README and datasheet say where SFDR is the
+       floor. The second harmonic comes from the unary turn-off removing more charge than the
+       turn-on adds (doc/notes/model-second-harmonic.md). No fix local to one cell was found, and
+       the -70 dBc aim is missed at tt, ss_cold and ss_hot in the 2 mA range.
+     - the ts_model test of ideal codes (67.40 dB at bin 865), ``python/model_ablation.py``.
+   * - T5
+     - medium
+     - CI cost about 130 runs of the speed reference, and did not finish on 2 cores.
+     - The ramp was profiled and the slowramp bench and ``make test`` were cut. The package
+       multiplies the Newton iterations of a ramp by 2.2, and the limit of 100 runs is missed
+       (doc/notes/ci-cost-profile.md, signoff/pending).
+     - the ratio in the closing note of each landing.
+   * - T6
+     - low
+     - The block runs held each code two updates and stored no window after a move.
+     - They hold each code three updates, store the window after each move and fail a run whose
+       tail beyond it exceeds 0.01 LSB. The 0.110 LSB model error at ss_cold is not traced yet.
+     - ``tests/test_ts_model.py`` with planted charges, a tail and an unsettled start.
+   * - T7
+     - low
+     - The loop bench's load copies shorted the gate capacitance that they stand for, and the
+       calibration pair's well floated while the pulses ran with a zero step.
+     - Load copies sit with the gate on the cut net and source and drain on copies of their true
+       nodes. The logic gives no calibration pulse where the class's step is zero.
+     - ``loop`` at every corner and crossing, the logic bench.
+   * - T8
+     - medium
+     - The comparators' booster loop gain read about 0 dB at ss_cold and fell below unity at ss
+       with low R and C at -40 C.
+     - The booster has a current-source load (MNL from MNB and RBB) and a 53 fF dominant pole,
+       and a nulling resistor keeps the vref amplifier's margin. The loop gain reads 32.2 to
+       38.6 dB at every corner and crossing, and the input impedance at the trip 137 to 510 ohm
+       (doc/notes/ts_rgc_comparator-booster-gain.md).
+     - ``comparator_booster_gain_a`` and ``_b`` at every corner, ``make crossings``.
+   * - V1
+     - high
+     - The locked 4 ns settle row passes with the package and no decoupling at all.
+     - signoff/ts_decap.toml carries settle at most 3.0 ns and feedthrough at most 0.25 LSB, and the
+       step bench prints the bounce of both supplies.
+     - signoff/ts_decap.toml at every corner.
+   * - V2
+     - high
+     - About 1 nF across 2 nH of pins rings near 110 MHz, and the board source's resistance could
+       do most of the damping.
+     - Rdamp in series with seven eighths of the capacitance, in the middle of the 2.1 to 3.15 ohm
+       window. Q reads 0.50 to 0.68 over the corners with the board source at 0 ohm and 0.51 to
+       0.68 at 0.5 ohm (doc/notes/ts_decap-damping-corner.md).
+     - ``supply_q_vddd`` and ``supply_q_vdda`` at rboard 0 and 0.5.
+   * - V3
+     - high
+     - One leaf holding both domains would join vssa and vssd through the substrate.
+     - ts_decap has one supply and one ground and is placed once in each domain.
+     - LVS of signoff/ts_decap.toml.
+   * - V4
+     - medium
+     - The kit's MOS cards simulate a MOS capacitor without gate resistance, charging delay or
+       leakage.
+     - Fingers of L = 4 um, the damping from a res_generic_po, and the leakage written down as not
+       modelled by the kit.
+     - doc/ts_decap.md.
+   * - V5
+     - medium
+     - The decoupling in thousands of extracted fingers would defeat the cost target, and a tone's
+       windows taken from the LSB driver fail where the LSB stays put.
+     - python/merge_parallel.py merges the 1636 extracted devices into three. The tone's windows
+       come from the bench's clock with the same offset for the model.
+     - ``make extracted``, ``make tone``.

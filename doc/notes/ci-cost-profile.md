@@ -61,3 +61,33 @@ but the settled DNL moves with it.
 - `make test` ends with the sign-off of every configuration instead of a separate run of the
   function bench at tt, which the sign-off runs again. That removes one function run (two ranges,
   about 400 s of CPU at tt).
+
+## After the package and the decoupling
+
+With the package in the harness and ts_decap in both domains, the same ramp at tt, 2 mA took
+754 s user (`signoff sim signoff/tinfoil_steer.toml linearity --corner tt --at range_ma=2
+--samples 0`, block runs and model included, machine loaded to about 6). The first 900 ns of the
+same deck, run alone with `rusage all`, show where it comes from:
+
+| harness | Newton iterations | time points | CPU |
+| --- | --- | --- | --- |
+| package and ts_decap | 112174 | 30737 | 291 s |
+| the same with every package and board inductance at 1 fH | 50610 | 11142 | 141 s |
+| the ideal supplies of bf3daf3 | 49942 | 11134 | 129 s |
+| package and ts_decap, 10 ohm from vssa to vssd | 100992 | 27182 | 378 s |
+| package and ts_decap, 100 ohm from vssa to vssd | 111621 | 30263 | 377 s |
+
+The inductances alone set the extra cost: the time step follows the supply currents through the
+pins after every edge, which the ideal supplies never had. The rails also carry a small ringing
+near 14 GHz between the two domains (about 0.05 mV), but a tie between the grounds, which would
+damp it, removes only a tenth of the iterations, so it is not the main cause. The other benches
+grow in proportion: the function bench at tt (both ranges) from about 407 to 1249 s, and the
+slowramp bench at tt from 182 to 426 s (548 s with the package and no decoupling).
+
+## Status
+
+Three attempts are recorded above (integration and tolerances, clock and data edges, the bench
+cuts), and the limit of 100 reference runs is missed, so ci_cost stands in signoff/pending. The
+next attempt goes at the time step through the pins: a package model whose inductance carries
+its own loss at the frequencies that set the step, once it can be shown from a real package's data
+that the figures of the rows do not move.
