@@ -185,10 +185,19 @@ start about 60 ns after cal_done. The benches start them at 477.5 to 480 ns.
 
 The unary array is drawn (doc/ts_unary_array.md): seven 32-unit cells in 77.0 by 148.6 um, with
 common-centroid sources in eight rows, shared cascodes, edge dummies, the calibration devices, each
-switch pair in its own n-well and the outp and outn rails between two vssa shields. Every other
-block is still a schematic.
+switch pair in its own n-well and the outp and outn rails between two vssa shields.
+
+The supply decoupling is drawn too (doc/ts_decap.md). ts_decap holds 122 pF of MOS capacitance
+straight across its rails and 913 pF behind 2.55 ohm of res_generic_po, which damps the resonance
+with the package's pins to a Q of 0.50 to 0.68 at every corner. One leaf sits between vddd and
+vssd and one between vdda and vssa, since a leaf with both grounds would join them through the
+substrate. Each leaf is 419.8 by 396.9 um, so the two set the area of the IP. DRC is clean in both
+decks, LVS matches, and the extraction's 1636 devices merge into three. Every other block is still
+a schematic.
 
 ![ts_unary_array](doc/ts_unary_array.png)
+
+![ts_decap](doc/ts_decap.png)
 
 ## Model
 
@@ -341,6 +350,26 @@ the ramp, and one step per class and range can follow neither
 circuit's raw carry error was 0.16 to 0.28 LSB and its calibrated DNL up to 0.39 LSB. Most of it
 came from the clocked driver output and the state tap on the latch node, and was removed there.
 
+### On a die with mismatch
+
+`make calibration-effect PART=mismatch` runs the ten mismatch samples of the dnl_mismatch row at tt
+in both ranges, with the calibration on and held off, and writes the worst DNL and the worst carry
+of each sample side by side (build/calibration/mismatch.md). Only part of it has run so far (run V:
+the mismatch part at reltol 1e-4 on a trial merge whose circuit is that of run U, with the package and ts_decap,
+stopped after the runs below to leave the machine to CI):
+
+| run | raw worst DNL | calibrated worst DNL | raw worst carry | calibrated worst carry |
+| --- | --- | --- | --- | --- |
+| nominal, 1 mA | 0.077 (code 33) | 0.076 (code 16) | 0.077 | 0.065 |
+| nominal, 2 mA | 0.091 (code 224) | 0.050 (code 224) | 0.091 | 0.050 |
+| sample 1, 1 mA | 0.236 (code 224) | 0.247 (code 32) | 0.236 | 0.247 |
+| sample 2, 1 mA | 0.128 (code 33) | 0.156 (code 128) | 0.128 | 0.156 |
+
+All figures are LSB. On nominal devices the step takes 0.04 LSB off the worst carry in the 2 mA
+range. In the two samples that have run, the worst code is set by the mismatch of the unary cells,
+which a step per class cannot know, and the calibrated figure is 0.01 to 0.03 LSB worse. The
+remaining 36 ramps are listed in signoff/pending.
+
 ## Crossings
 
 `make crossings` runs every short bench once at ten corners that the locked set leaves out (run D,
@@ -403,6 +432,14 @@ The machine was slow that evening: the fixed step deck at tt took 119.7 s user a
 of block runs and the model takes 35 to 52 s in this session's runs, the model bench's eight runs
 about 10 CPU minutes in all, and the logic bench 14 s.
 
+With the package in every bench and ts_decap in both domains, every whole-circuit run costs two to
+three times as much. One linearity run at tt, 2 mA, with its block runs and the model, took 754 s
+user, the function bench at tt (both ranges) 1249 s against about 407 s, and the slowramp bench at
+tt 426 s. The slowramp bench now stops 10 ns after cal_done, which took its run on the ideal
+supplies from 303 to 182 s. On the same linearity deck the pins' inductance doubles the Newton
+iterations and nearly triples the time points, and CI's cost stays above the limit of 100 runs of
+the speed reference (doc/notes/ci-cost-profile.md, ci_cost in signoff/pending). Run U (.ci/run on a clean clone of fdc5568, 8 cores) took 86.9 minutes and 557 CPU minutes (33203.9 s user, 212.8 s system), against 97.2 s for the speed reference read just before it, so about 344 reference runs.
+
 The rows run at ngspice's default tolerances. Run I repeats the nominal linearity runs with reltol
 ten times tighter (`TS_LINEARITY_OPTIONS=reltol=1e-4 signoff sim signoff/tinfoil_steer.toml
 linearity --samples 0 -j 8` at commit ffc4dee, whose linearity bench and circuit are those of
@@ -462,7 +499,7 @@ the flow, while the calibration table and the crossings stay outside CI.
 | `make layout` | draws the unary array with Magic into build/layout and writes its LVS schematic |
 | `make extracted` | extracts the array and merges its parallel devices into build/extracted |
 | `make layout-plot` | writes doc/ts_unary_array.png from the GDS |
-| `make calibration-effect` | the calibration table above, about 24 ramps (`JOBS=8` to run eight at once) |
+| `make calibration-effect` | the calibration tables above, about 64 ramps (`JOBS=8` to run eight at once, `PART=corners` or `PART=mismatch` for one table) |
 | `make crossings` | every short bench at the ten crossings above |
 | `make flow` | the calibration logic through the stock OpenROAD flow |
 | `python3 doc/plots.py --runs DIR --held-off DIR --label TEXT` | the datasheet's curves from the runs' output (DIR is a run's `spec` folder) |

@@ -54,6 +54,22 @@ into outn. The differential output then spans plus and minus 100 mV in the 2 mA 
 | load | 50 ohm to ground with 2 pF on each output |
 | update rate | 200 MS/s |
 
+## Package and decoupling
+
+Every dynamic figure below holds with this package, which benches/harness.spice models in every
+bench: 1 nH and 0.1 ohm in each of vdda, vssa, vddd and vssd, the two grounds returning separately
+to the board's ground, a board supply of 0.5 ohm source resistance with 200 pF of board decoupling
+(its own 0.5 nH and 0.1 ohm) on each supply outside the pins, and the loads, clock, data, range,
+reset and reference sources on the board's ground. A board with less inductance in the pins is
+no worse.
+
+The IP carries its own decoupling, one ts_decap between vddd and vssd and one between vdda and
+vssa: 122 pF of MOS capacitance straight across the rails and 913 pF behind 2.55 ohm, which damps
+the resonance with the pins to a Q of 0.50 to 0.68 over the corners, with the board source at 0 or
+0.5 ohm (doc/ts_decap.md). The leakage of its 0.131 mm2 of thin gate oxide is not modelled by the
+kit and is not given here. Each leaf is 419.8 by 396.9 um, so the decoupling sets the area of the
+IP.
+
 ## Electrical characteristics
 
 Conditions are 2 mA range, nominal devices and every locked corner unless the row says otherwise.
