@@ -355,8 +355,8 @@ came from the clocked driver output and the state tap on the latch node, and was
 `make calibration-effect PART=mismatch` runs the ten mismatch samples of the dnl_mismatch row at tt
 in both ranges, with the calibration on and held off, and writes the worst DNL and the worst carry
 of each sample side by side (build/calibration/mismatch.md). Only part of it has run so far (run V:
-the mismatch part at reltol 1e-4 on a trial merge whose circuit is that of run U, with the package and ts_decap,
-stopped after the runs below to leave the machine to CI):
+the mismatch part at reltol 1e-4 on a trial merge whose circuit is that of run U, with the package
+and ts_decap, extracted array, stopped after the runs below to leave the machine to CI):
 
 | run | raw worst DNL | calibrated worst DNL | raw worst carry | calibrated worst carry |
 | --- | --- | --- | --- | --- |
@@ -438,7 +438,10 @@ user, the function bench at tt (both ranges) 1249 s against about 407 s, and the
 tt 426 s. The slowramp bench now stops 10 ns after cal_done, which took its run on the ideal
 supplies from 303 to 182 s. On the same linearity deck the pins' inductance doubles the Newton
 iterations and nearly triples the time points, and CI's cost stays above the limit of 100 runs of
-the speed reference (doc/notes/ci-cost-profile.md, ci_cost in signoff/pending). Run U (.ci/run on a clean clone of fdc5568, 8 cores) took 86.9 minutes and 557 CPU minutes (33203.9 s user, 212.8 s system), against 97.2 s for the speed reference read just before it, so about 344 reference runs.
+the speed reference (doc/notes/ci-cost-profile.md, ci_cost in signoff/pending). Run U (.ci/run on
+a clean clone of fdc5568, 8 cores) took 86.9 minutes and 557 CPU minutes (33203.9 s user, 212.8 s
+system), against 97.2 s for the speed reference read just before it, so about 344 reference runs.
+Its tinfoil_steer sign-off failed on one mismatch ramp whose waveform could not be read.
 
 The rows run at ngspice's default tolerances. Run I repeats the nominal linearity runs with reltol
 ten times tighter (`TS_LINEARITY_OPTIONS=reltol=1e-4 signoff sim signoff/tinfoil_steer.toml

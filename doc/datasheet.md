@@ -56,12 +56,14 @@ into outn. The differential output then spans plus and minus 100 mV in the 2 mA 
 
 ## Package and decoupling
 
-Every dynamic figure below holds with this package, which benches/harness.spice models in every
+The dynamic figures are stated for this package, which benches/harness.spice models in every
 bench: 1 nH and 0.1 ohm in each of vdda, vssa, vddd and vssd, the two grounds returning separately
 to the board's ground, a board supply of 0.5 ohm source resistance with 200 pF of board decoupling
 (its own 0.5 nH and 0.1 ohm) on each supply outside the pins, and the loads, clock, data, range,
-reset and reference sources on the board's ground. A board with less inductance in the pins is
-no worse.
+reset and reference sources on the board's ground. The rows of the table below that name run M
+were taken before the package went into the harness, on ideal supplies. With the package and the
+decoupling, the full-scale step settles in 1.51 to 1.96 ns and the feedthrough reads 0.127 to
+0.173 LSB over the locked corners (doc/ts_decap.md, extracted array and decoupling).
 
 The IP carries its own decoupling, one ts_decap between vddd and vssd and one between vdda and
 vssa: 122 pF of MOS capacitance straight across the rails and 913 pF behind 2.55 ohm, which damps

@@ -28,9 +28,9 @@ agreement row is to be read again once it is in the harness.
 
 ## With the decoupling
 
-With ts_decap in both domains the pattern is gone and the row is met again. At commit b198af6
+With ts_decap in both domains the row is met again. At commit b198af6
 (`signoff sim signoff/tinfoil_steer.toml linearity --corner tt,ss_cold --at range_ma=1 --samples 0
 -j 2`) the model error reads 0.108 LSB at tt and 0.089 LSB at ss_cold in the 1 mA range, and the
 DNL 0.085 and 0.091 LSB. In the 2 mA range at tt (the same circuit merged for a trial) the DNL reads
-0.057 LSB, the settled DNL 0.043 LSB and the model error 0.064 LSB. The supply bounce through the
-pins was the cause, and the row came off signoff/pending.
+0.057 LSB, the settled DNL 0.043 LSB and the model error 0.064 LSB. The decoupling brought the row back, which points at the supply bounce through the pins, and the
+row came off signoff/pending.
