@@ -96,6 +96,9 @@ let src_b4_v = (v(vdda) - v(xh.xdut.xcore.xbin4.ns) - abs(@m.xh.xdut.xcore.xbin4
 meas tran src_b4_mv find src_b4_v at=525n
 let cas_b4_v = (v(xh.xdut.xcore.xbin4.ns) - v(xh.xdut.xcore.xbin4.nc) - abs(@m.xh.xdut.xcore.xbin4.xmcas.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
 meas tran cas_b4_mv find cas_b4_v at=525n
+* 17 significant digits: with the default 11, a breakpoint and the tiny step
+* after it can print as one time, which the post-processing refuses.
+set numdgt=16
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(cal_done) v(xh.half)

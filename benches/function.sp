@@ -57,6 +57,9 @@ let detected = (class1_v gt half_v) - (class0_v lt half_v)
 let class_error = detected - expected
 let cal_done_ns = cal_done_s * 1e9
 print class_error cal_done_ns
+* 17 significant digits: with the default 11, a breakpoint and the tiny step
+* after it can print as one time, which the post-processing refuses.
+set numdgt=16
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(outp) v(outn)

@@ -41,6 +41,9 @@ set num_threads=1
 set xtrtol=7
 option method=gear klu
 tran 50p 540n 467n 100p uic
+* 17 significant digits: with the default 11, a breakpoint and the tiny step
+* after it can print as one time, which the post-processing refuses.
+set numdgt=16
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(outp) v(outn) v(cal_done) v(xh.half) v(vddd) v(xh.vssd) v(vdda) v(xh.vssa)

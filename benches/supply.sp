@@ -30,6 +30,9 @@ let zre_d = real(zd)
 let zim_d = imag(zd)
 let zre_a = real(za)
 let zim_a = imag(za)
+* 17 significant digits: with the default 11, a breakpoint and the tiny step
+* after it can print as one time, which the post-processing refuses.
+set numdgt=16
 set wr_singlescale
 set wr_vecnames
 wrdata impedance.txt zre_d zim_d zre_a zim_a

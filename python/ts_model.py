@@ -304,6 +304,9 @@ def _tran(name, stop_ns, columns):
 set num_threads=1
 option method=gear klu
 tran 100p {stop_ns}n 0 500p
+* 17 significant digits: with the default 11, a breakpoint and the tiny step
+* after it can print as one time, which the post-processing refuses.
+set numdgt=16
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt {columns}
