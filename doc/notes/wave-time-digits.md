@@ -3,8 +3,8 @@
 In run U (`.ci/run` at fdc5568, package and ts_decap) the linearity ramp of tt, 1 mA, mismatch
 sample 4 ended without a value: ts_measure refused its wave.txt because the time column did not
 increase after 1.56755e-06 s (data row 41024). The file held two rows at 1.5675500000e-06 s whose
-voltages differed in the ninth digit. ngspice had stepped from a breakpoint of the clock to a
-point less than 1e-16 s later, and wrdata prints 11 significant digits by default, so the two
+voltages differed in the ninth digit. ngspice had stepped from a source breakpoint at 1567.55 ns to
+a point less than 5e-17 s later, and wrdata prints 11 significant digits by default, so the two
 times read as one. The rows dnl_mismatch and inl_mismatch had no value there.
 
 Fix: every deck that writes a waveform for the post-processing sets `numdgt=16` before wrdata, so
