@@ -33,6 +33,7 @@ SFDR_LINE = re.compile(r"^\s*sfdr_db\s*=\s*(\S+)\s*$", re.MULTILINE)
 # step bench, in seconds
 RISE = 500e-9
 FALL = 520e-9
+HOLD = 5e-9  # one update at 200 MS/s, the settle row's hold
 HIGH_WINDOW = (510e-9, 515e-9)
 LOW_WINDOW = (530e-9, 535e-9)
 SHOWN = (495e-9, 540e-9)
@@ -173,9 +174,11 @@ def settled_value(time, high, low):
 
 
 def settling(time, vdiff, high, low, lsb):
-    """Longer of the two settling times into the +-0.5 LSB band, in seconds."""
-    rise = ts_measure.settle_time(time, vdiff, RISE, FALL, lsb / 2, high)
-    fall = ts_measure.settle_time(time, vdiff, FALL, time[-1], lsb / 2, low)
+    """Longer of the two settling times into the +-0.5 LSB band within the update after each
+    edge, in seconds, as the settle row reads them (--hold-ns 5 in signoff/tinfoil_steer.toml).
+    The next code's data move 2.5 ns before the following edge and are not part of the step."""
+    rise = ts_measure.settle_time(time, vdiff, RISE, RISE + HOLD, lsb / 2, high)
+    fall = ts_measure.settle_time(time, vdiff, FALL, FALL + HOLD, lsb / 2, low)
     return max(rise, fall)
 
 

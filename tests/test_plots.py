@@ -217,6 +217,22 @@ def test_step_levels_and_settling():
     assert plots.settling(time, vdiff, high, low, lsb) == pytest.approx(TAU["tt"] * math.log(510), rel=0.02)
 
 
+def test_settling_ends_with_the_update():
+    """A data edge one update after the step, as the step bench has before the fall, is not settling."""
+    time, vdiff = step_wave(TAU["tt"])
+    high, low, lsb = plots.step_levels(time, vdiff)
+    quiet = plots.settling(time, vdiff, high, low, lsb)
+    disturbed = vdiff.copy()
+    for edge in (plots.FALL - 2.5 * NS, plots.RISE - 2.5 * NS):
+        disturbed[(time > edge) & (time < edge + 0.15 * NS)] -= 1.2 * lsb
+    assert plots.settling(time, disturbed, high, low, lsb) == pytest.approx(quiet, rel=1e-6)
+    # within the update the same disturbance counts, on the rising and on the falling step
+    for edge in (plots.RISE, plots.FALL):
+        late = vdiff.copy()
+        late[(time > edge + 4.0 * NS) & (time < edge + 4.15 * NS)] -= 1.2 * lsb
+        assert plots.settling(time, late, high, low, lsb) == pytest.approx(4.15 * NS, rel=0.01)
+
+
 def test_swapped_outputs_refused():
     time, vdiff = step_wave(TAU["tt"])
     with pytest.raises(plots.PlotError):

@@ -19,39 +19,38 @@ the process detector and the current cells).
 
 ## Results
 
-Every figure in this table comes from run M, `.ci/run` on a clean clone of commit 0786040 on
-2026-12-23 (8 cores). The unary array is simulated from its extracted layout (capacitance only,
-parallel devices merged), and every other block from its schematic: the leaf netlists from xschem
-and the synthesised logic as hd cells, in ngspice 45 with the sky130A models. The model rows come
-from model/ts_dac_model.sv in Icarus, with its parameters from block runs of the same netlists at
-the same corner. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C), ff_cold
-(1.9 V, -40 C). Mismatch is 10 fixed-seed samples at tt. The detector rows (loop_margin,
-reference_startup and the booster, detector, hysteresis and slow-ramp rows) are the exception: the
-comparators and the vref amplifier changed after run M, and those rows come from the detector runs
-of commit a28596f (see Detector below).
+Every figure in this table comes from run U, `.ci/run` on a clean clone of commit fdc5568 on
+2026-12-24 (8 cores), with the package of benches/harness.spice in every bench and ts_decap in both
+domains, except the mismatch sample that run U could not read (tt, 1 mA, sample 4), which comes
+from run X (below). The unary array and ts_decap are simulated from their extracted layouts
+(capacitance only, parallel devices merged), and every other block from its schematic: the leaf
+netlists from xschem and the synthesised logic as hd cells, in ngspice 45 with the sky130A models.
+The model rows come from model/ts_dac_model.sv in Icarus, with its parameters from block runs of the
+same netlists at the same corner. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V,
+85 C), ff_cold (1.9 V, -40 C). Mismatch is 10 fixed-seed samples at tt in each range.
 
 | row | limit | worst | where | source | status |
 | --- | --- | --- | --- | --- | --- |
-| dnl, both ranges, nominal devices | at most 0.5 LSB | 0.123 LSB | ss_cold, 1 mA | schematic, extracted array | met |
-| dnl_mismatch | at most 0.5 LSB | 0.251 LSB | tt, 1 mA, sample 9 | schematic, extracted array | met |
-| inl_mismatch | at most 1.0 LSB | 0.355 LSB | tt, 1 mA, sample 10 | schematic, extracted array | met |
-| settle, full-scale step, 2 mA | at most 4.0 ns | 1.843 ns | ss_hot | schematic, extracted array | met |
+| dnl, both ranges, nominal devices | at most 0.5 LSB | 0.121 LSB | ff_cold, 1 mA | schematic, extracted array | met |
+| dnl_mismatch | at most 0.5 LSB | 0.307 LSB | tt, 1 mA, sample 10 | schematic, extracted array | met |
+| inl_mismatch | at most 1.0 LSB | 0.322 LSB | tt, 1 mA, sample 5 | schematic, extracted array | met |
+| settle, full-scale step, 2 mA | at most 4.0 ns | 1.882 ns | ss_hot | schematic, extracted array | met |
 | range_ratio | 1.96 to 2.04 | 1.987 to 1.991 | ss_cold to ff_cold | schematic, extracted array | met |
 | power, 10 MHz tone, 2 mA | at most 10 mW | 5.92 mW | tt | schematic, extracted array | met |
-| function_typical, both ranges | at most 0.25 LSB | 0.049 LSB | tt, 2 mA | schematic, extracted array | met |
-| function, every corner | at most 0.5 LSB | 0.060 LSB | ss_cold, 2 mA | schematic, extracted array | met |
+| function_typical, both ranges | at most 0.25 LSB | 0.053 LSB | tt, 2 mA | schematic, extracted array | met |
+| function, every corner | at most 0.5 LSB | 0.062 LSB | ss_cold, 2 mA | schematic, extracted array | met |
 | process_class | within 0.5 | 0 at every corner | both ranges | schematic | met |
 | loop_margin | at least 45 deg | 62.6 deg | ff_cold | schematic | met |
 | reference_startup | at most 300 ns | 109.1 ns | ss_hot | schematic | met |
-| sfdr, both ranges | at least 48 dB | 62.9 dB | ss_cold, 2 mA | model | met |
-| sfdr_stretch (stretch) | at least 55 dB | 62.9 dB | ss_cold, 2 mA | model | met |
-| model_dnl_agreement, both ranges | at most 0.15 LSB | 0.110 LSB | ss_cold, 1 mA, code 193 | model against schematic | met |
+| sfdr, both ranges | at least 48 dB | 64.0 dB | ss_cold, 2 mA | model | met |
+| sfdr_stretch (stretch) | at least 55 dB | 64.0 dB | ss_cold, 2 mA | model | met |
+| model_dnl_agreement, both ranges | at most 0.15 LSB | 0.139 LSB | ff_cold, 1 mA, code 32 | model against schematic | met |
 | logic_bench | 0 failures | 0 | Icarus, RTL around the converter model | RTL and model | met |
 | logic_reset | 0 unknowns | 0 | Icarus, RTL | RTL | met |
 | logic_route | 0 violations | 0 | stock OpenROAD flow | layout of the logic | met |
-| logic_setup_slack | at least 0 ns | +0.261 ns | flow's slow and fast corners | layout of the logic | met |
-| logic_hold_slack | at least 0 ns | +0.143 ns | flow's slow and fast corners | layout of the logic | met |
-| feedthrough (project row) | at most 0.25 LSB | 0.066 LSB | ff_cold | schematic, extracted array | met |
+| logic_setup_slack | at least 0 ns | +0.232 ns | flow's slow and fast corners | layout of the logic | met |
+| logic_hold_slack | at least 0 ns | +0.140 ns | flow's slow and fast corners | layout of the logic | met |
+| feedthrough (project row) | at most 0.25 LSB | 0.180 LSB | ff_cold | schematic, extracted array | met |
 | comparator_booster_gain_a and _b (project rows) | at least 20 dB | 34.8 dB | ss_cold | schematic | met |
 | detector_margin (project row) | at least 8 % | 12.7 % | tt | schematic | met |
 | detector_margin_typical_range (project row) | at least 8 % | 10.2 % | tt, 85 C, 1.9 V | schematic | met |
@@ -61,27 +60,34 @@ of commit a28596f (see Detector below).
 | slow_ramp_class (project row) | within 0.5 | 0 at every corner | 10 us supply ramp | schematic | met |
 | unit_sigma_ratio (project row) | 0.12 to 0.25 | 0.167 | tt, mean of 10 seeds | extracted array | met |
 
-In run M both configurations give SIGNOFF PASS. signoff/tinfoil_steer.toml passes every row of
-its table, its lock and its three planted faults. signoff/ts_unary_array.toml passes DRC in the
-KLayout deck and in Magic, LVS, extraction, 11,444 um², its settle row (1.640 ns at tt, 1.901 ns at
-ss_cold, 1.915 ns at ss_hot, 1.469 ns at ff_cold, the same step deck as in the whole configuration,
-which reads 0.04 to 0.07 ns less, a difference not traced yet) and its layout fault. One item of
-the design stays open in signoff/pending outside the table: calibration_halving (the calibrated
-carry error is not half the raw one at the slow and fast corners), described below.
+In run U signoff/ts_decap.toml and signoff/ts_unary_array.toml give SIGNOFF PASS, and
+signoff/tinfoil_steer.toml SIGNOFF FAIL: its lock, its three planted faults and 28 of its 30 rows
+passed, and dnl_mismatch and inl_mismatch had no value at tt, 1 mA, sample 4, because ts_measure
+refused that ramp's waveform, whose time column did not increase. Two time points less than
+5e-17 s apart had printed as one time with wrdata's 11 digits. Every waveform deck now prints 17
+(doc/notes/wave-time-digits.md). Run X is `signoff sim signoff/tinfoil_steer.toml linearity
+--corner tt --at range_ma=1 --samples 4 -j 5` on the tree of 8a1bc15 with that fix: sample 4 reads
+a DNL of 0.298 LSB (code 128) and an INL of 0.268 LSB (code 127), and the nominal ramp and
+samples 1 to 3 read the same figures as in run U. The other 19 samples of run U met both rows.
+signoff/ts_decap.toml's own rows, settle_decoupled and feedthrough_decoupled, are given in
+doc/ts_decap.md. The items of the design still open are listed in signoff/pending.
 
-The figures by corner, from the same run except the loop and detector margins, which come from the
-detector runs:
+The figures by corner, from run U:
 
 | corner | DNL 1 mA | DNL 2 mA | model error 1 mA | model error 2 mA | SFDR 1 mA | SFDR 2 mA | settle | feedthrough | loop margin | detector margin |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.059 LSB | 0.065 LSB | 0.027 LSB | 0.022 LSB | 67.5 dB | 67.5 dB | 1.582 ns | 0.058 LSB | 70.8 deg | 12.7 % |
-| ss_cold | 0.123 LSB | 0.118 LSB | 0.110 LSB | 0.098 LSB | 67.5 dB | 62.9 dB | 1.830 ns | 0.051 LSB | 73.7 deg | 29.4 % |
-| ss_hot | 0.055 LSB | 0.062 LSB | 0.043 LSB | 0.033 LSB | 67.5 dB | 66.1 dB | 1.843 ns | 0.048 LSB | 72.3 deg | 24.9 % |
-| ff_cold | 0.076 LSB | 0.090 LSB | 0.022 LSB | 0.024 LSB | 67.5 dB | 67.5 dB | 1.426 ns | 0.066 LSB | 62.6 deg | 13.8 % |
+| tt | 0.085 LSB | 0.057 LSB | 0.108 LSB | 0.065 LSB | 67.5 dB | 67.5 dB | 1.631 ns | 0.160 LSB | 70.8 deg | 12.7 % |
+| ss_cold | 0.091 LSB | 0.097 LSB | 0.089 LSB | 0.107 LSB | 67.5 dB | 64.0 dB | 1.861 ns | 0.138 LSB | 73.7 deg | 29.4 % |
+| ss_hot | 0.081 LSB | 0.065 LSB | 0.081 LSB | 0.068 LSB | 67.5 dB | 66.7 dB | 1.882 ns | 0.132 LSB | 72.3 deg | 24.9 % |
+| ff_cold | 0.121 LSB | 0.076 LSB | 0.139 LSB | 0.092 LSB | 67.5 dB | 67.5 dB | 1.474 ns | 0.180 LSB | 62.6 deg | 13.8 % |
 
 The model error is model_dnl_error_lsb, the largest code-by-code DNL difference on the same ramp.
-At ss_cold it sits at codes 193 and 225, and its cause is not traced yet. The solver's tolerance
-moves the ramp's carries by up to 0.03 LSB (see Simulation cost), too little to explain it.
+It sits at code 32 at tt and ff_cold and at codes 224 and 240 at the slow corners. Run M
+(`.ci/run` at 0786040, before the package, on ideal supplies with 200 pF at the pins) read a worst
+DNL of 0.123 LSB, settle 1.43 to 1.84 ns, feedthrough 0.048 to 0.066 LSB and a model error of
+0.110 LSB at ss_cold, 1 mA, whose cause was not traced. With the package and ts_decap the DNL at tt
+in the 1 mA range rises from 0.059 to 0.085 LSB and the feedthrough to 0.13 to 0.18 LSB
+(doc/notes/model-agreement-package.md, doc/notes/ts_decap-feedthrough-aim.md).
 
 The first circuit, with a clocked driver output stage and the array as a schematic with estimated
 wire loads, read settle 3.23 to 3.65 ns and a glitch of 0.5 to 1.3 LSB at every clock edge. The
@@ -94,7 +100,8 @@ The comparators' booster got an active load and a capacitor on cgate, and the vr
 nulling resistor in series with CN (doc/notes/ts_rgc_comparator-booster-gain.md). The detector
 benches were rerun on the schematic at commit a28596f, one bench at a time, with
 `signoff sim signoff/tinfoil_steer.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold -j 2` for the
-loop, detector, startup and slowramp benches:
+loop, detector, startup and slowramp benches. Run U, with the package and ts_decap, reads every
+figure of this table to the digits given here:
 
 | corner | booster gain c0 / c1 | comparator margin c0 / c1 | vref amplifier margin | input impedance | detector margin | hysteresis c0 / c1 | start-up |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -247,10 +254,14 @@ on nominal devices, and prints model_dnl_error_lsb, the largest code-by-code dif
 two DNLs. The model bench (benches/model.py) runs its own block runs and a 4096-update tone of 205
 cycles (10.01 MHz) at 200 MS/s, and ts_measure takes sfdr_db from the spectrum of the update means.
 
-In run M the model's DNL differs from the transistors' by 0.110 LSB at most (ss_cold, 1 mA, code 193), and by
-0.022 to 0.027 LSB at tt. The model bench reads an SFDR of 67.5 dB at tt in both ranges and 62.9 dB
-at worst (ss_cold, 2 mA), where the largest spur sits at bin 410, the second harmonic. 67.5 dB is
-the quantisation floor of the 205/4096 tone. Ideal 8-bit codes give 67.40 dB, with the largest
+In run U, with the package and ts_decap, the model's DNL differs from the transistors' by 0.139 LSB
+at most (ff_cold, 1 mA, code 32), and by 0.065 to 0.108 LSB at tt. On the ideal supplies of run M
+it was 0.110 LSB at most (ss_cold, 1 mA, code 193) and 0.022 to 0.027 LSB at tt
+(doc/notes/model-agreement-package.md). The model bench reads an SFDR of 67.5 dB at tt in both
+ranges and 64.0 dB at worst (ss_cold, 2 mA, run U; 62.9 dB in run M), where the largest spur is
+the second harmonic. Run U's model bench reads the SFDR, hd2 and hd3 of run R below to the digits
+given there, because the block runs keep their own supplies of 0.5 ohm and 200 pF without the
+pins (doc/notes/model-agreement-package.md). 67.5 dB is the quantisation floor of the 205/4096 tone. Ideal 8-bit codes give 67.40 dB, with the largest
 spur at bin 865, so the six runs at 67.5 dB show no distortion above the floor. The model bench
 therefore also prints hd2_dbc and hd3_dbc, the second and third harmonics folded into DC to
 100 MHz, relative to the fundamental. The block runs and the model take 35 to 52 s of CPU time a
@@ -311,11 +322,11 @@ in doc/notes/model-second-harmonic.md.
 Each planted fault is a patch in tests/faults that signoff applies to a copy of the project, and
 each must fail the row it is aimed at.
 
-| fault | what it breaks | caught by | run M |
+| fault | what it breaks | caught by | run U |
 | --- | --- | --- | --- |
 | binary_switch_gates_swapped | the gate labels of the binary cell's switch pair | function_typical | 71.9 LSB against 0.25 (tt, 1 mA) |
 | binary_source_width_slip | the binary cell's unit source drawn 7 um wide instead of 8 um | sfdr (the block runs read the short cells) | 45.9 to 46.5 dB at all eight corner and range runs, against 48 |
-| logic_pulse_on_held_cell | t_now_n dropped from pulse_next, so a cell already on is pulsed | logic_bench | 54170 failures |
+| logic_pulse_on_held_cell | t_now_n dropped from pulse_next, so a cell already on is pulsed | logic_bench | 47868 failures |
 | unary_array_wrong_drain | a slot of the drawn array strapped to the wrong cell | lvs (signoff/ts_unary_array.toml) | cell 5 sources 192 um wide and cell 6 320 um, against 256 |
 
 ## Calibration effect

@@ -8,11 +8,16 @@ small calibration step that each unary cell adds in the one update in which it t
 technique follows "A 10-bit 400-MS/s Current-Steering DAC with Process Calibration" (section II).
 
 Every figure below names its run and its source. Transistor figures come from ngspice 45 with the
-sky130A models, the unary array from its extracted layout (capacitance only) and every other block
-from its schematic. Model figures come from model/ts_dac_model.sv in Icarus, with every parameter
-taken from block runs at the same corner. Run M is `.ci/run` on a clean clone of commit 0786040
-on 2026-12-23. Run N is `python3 python/calibration_effect.py --variant held_off --jobs 2
---options ""` at commit e8ad025, the linearity ramp with the calibration step held at zero.
+sky130A models, the unary array and the decoupling from their extracted layouts (capacitance only)
+and every other block from its schematic, with the package below in every bench. Model figures
+come from model/ts_dac_model.sv in Icarus, with every parameter taken from block runs at the same
+corner. Run U is `.ci/run` on a clean clone of commit fdc5568 on 2026-12-24. Run X is
+`signoff sim signoff/tinfoil_steer.toml linearity --corner tt --at range_ma=1 --samples 4` at
+commit 8a1bc15 with the waveform digits of doc/notes/wave-time-digits.md, which gives the one
+mismatch sample that run U could not read. Run M is `.ci/run` at commit 0786040 on 2026-12-23,
+before the package, on ideal supplies with 200 pF at the pins. Run N is `python3
+python/calibration_effect.py --variant held_off --jobs 2 --options ""` at commit e8ad025, the
+linearity ramp with the calibration step held at zero, also on ideal supplies.
 
 ## Block diagram
 
@@ -60,10 +65,12 @@ The dynamic figures are stated for this package, which benches/harness.spice mod
 bench: 1 nH and 0.1 ohm in each of vdda, vssa, vddd and vssd, the two grounds returning separately
 to the board's ground, a board supply of 0.5 ohm source resistance with 200 pF of board decoupling
 (its own 0.5 nH and 0.1 ohm) on each supply outside the pins, and the loads, clock, data, range,
-reset and reference sources on the board's ground. The rows of the table below that name run M
-were taken before the package went into the harness, on ideal supplies. With the package and the
-decoupling, the full-scale step settles in 1.51 to 1.96 ns and the feedthrough reads 0.127 to
-0.173 LSB over the locked corners (doc/ts_decap.md, extracted array and decoupling).
+reset and reference sources on the board's ground. The rows of the table below that name run U
+were taken in it. With the package and the decoupling, the full-scale step settles in 1.47 to
+1.88 ns and the feedthrough reads 0.13 to 0.18 LSB over the locked corners (run U). On ideal
+supplies (run M) the same figures were 1.43 to 1.84 ns and 0.048 to 0.066 LSB. Without the IP's
+decoupling the package alone gave settle times of 3.4 to 3.9 ns and feedthrough of 3.6 to 8.2 LSB
+(doc/ts_decap.md).
 
 The IP carries its own decoupling, one ts_decap between vddd and vssd and one between vdda and
 vssa: 122 pF of MOS capacitance straight across the rails and 913 pF behind 2.55 ohm, which damps
@@ -82,61 +89,61 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) a
 | --- | --- | --- | --- | --- | --- | --- |
 | resolution | | 8 bit | | | | |
 | update rate | | 200 MS/s | | | | |
-| differential full scale | 2 mA range | 195.8 mV | 189.6 mV | | schematic, extracted array | M, ss_cold |
-| differential full scale | 1 mA range | 98.4 mV | 95.4 mV | | schematic, extracted array | M, ss_cold |
-| gain error | 2 mA range, against 200 mV | -2.1 % | -5.2 % | | schematic, extracted array | M, ss_cold |
-| range ratio | 2 mA over 1 mA full scale | 1.990 | 1.987 | 1.96 to 2.04 | schematic, extracted array | M, ss_cold |
-| DNL | both ranges | 0.065 LSB | 0.123 LSB | 0.5 LSB | schematic, extracted array | M, ss_cold, 1 mA |
-| INL | both ranges, end-point line | 0.079 LSB | 0.104 LSB | | schematic, extracted array | M, ss_cold, 2 mA |
-| DNL with mismatch | 10 fixed seeds at tt, both ranges | | 0.251 LSB | 0.5 LSB | schematic, extracted array | M, 1 mA, sample 9 |
-| INL with mismatch | 10 fixed seeds at tt, both ranges | | 0.355 LSB | 1.0 LSB | schematic, extracted array | M, 1 mA, sample 10 |
-| settling of a full-scale step | to 0.5 LSB after the clock edge | 1.58 ns | 1.84 ns | 4.0 ns | schematic, extracted array | M, ss_hot |
-| clock feedthrough | largest disturbance in an update with no code change | 0.058 LSB | 0.066 LSB | 0.25 LSB | schematic, extracted array | M, ff_cold |
-| settled conversion error | held codes with major carries, both ranges | 0.049 LSB | 0.060 LSB | 0.25 LSB at tt, 0.5 LSB | schematic, extracted array | M, ss_cold |
-| SFDR | 10.01 MHz tone, 200 MS/s, DC to 100 MHz, both ranges | 67.5 dB | 62.9 dB | 48 dB | model | M, ss_cold |
-| second harmonic | 10.01 MHz tone, 200 MS/s, both ranges | -68.4 dBc | -64.0 dBc | | model | R, ss_cold, 2 mA |
-| settled DNL | nominal ramp, last fifth of each update before the next clock edge | 0.059 LSB | 0.032 LSB at ss_cold, 1 mA | | schematic, extracted array, package without decoupling | P (tt, 1 mA), T (ss_cold, 1 mA) |
-| model against transistors | largest code-by-code DNL difference on the same ramp | 0.027 LSB | 0.110 LSB | 0.15 LSB | model and schematic | M, ss_cold, 1 mA |
-| power | 10 MHz tone, 2 mA range, both supplies | 5.92 mW | | 10 mW | schematic, extracted array | M, tt only |
-| headroom at code 255 | smallest VDS - Vdsat of a source or cascode | 222 mV | 172 mV | | schematic, extracted array | M, ss_cold |
-| process class | detector class against the corner's process | right | right at every corner | | schematic | M |
-| detector margin | sensed ratio from the trip it must not cross | 12.7 % | 12.7 % | 8 % | schematic | a28596f, tt |
-| detector margin, typical die | -40 and 85 C, 1.7 and 1.9 V | | 10.2 % | 8 % | schematic | a28596f, tt at 85 C and 1.9 V |
-| comparator hysteresis | rising over falling trip, both comparators | 1.6 % | 1.56 to 1.87 % | 0.5 to 3 % | schematic | a28596f |
-| comparator booster gain | loop gain at DC at the trip, both comparators | 38.4 dB | 34.8 dB | 20 dB | schematic | a28596f, ss_cold |
-| comparator input impedance | at the trip, 1 kHz | 256 ohm | 510 ohm | | schematic | a28596f, ss_hot |
-| reference start-up | to 90 % of its current after the supply | 98.5 ns | 109.1 ns | 300 ns | schematic | a28596f, ss_hot |
-| loop phase margin | worst loop of the IP | 70.8 deg | 62.6 deg | 45 deg | schematic | a28596f, ff_cold |
-| calibration time | rst_n release at 40 ns to cal_done, linearity runs | 355 ns | 380 ns | | schematic, logic through d_cosim | M, ss_hot |
-| calibration logic timing | stock OpenROAD flow on sky130hd, slow and fast Liberty | | setup +0.261 ns, hold +0.143 ns | 0 ns | flow | M |
-| unary array area | drawn, 7 x 32 units | 11,444 um2 | | | layout | M |
+| differential full scale | 2 mA range | 195.8 mV | 189.6 mV | | schematic, extracted array | U, ss_cold |
+| differential full scale | 1 mA range | 98.4 mV | 95.4 mV | | schematic, extracted array | U, ss_cold |
+| gain error | 2 mA range, against 200 mV | -2.1 % | -5.2 % | | schematic, extracted array | U, ss_cold |
+| range ratio | 2 mA over 1 mA full scale | 1.990 | 1.987 | 1.96 to 2.04 | schematic, extracted array | U, ss_cold |
+| DNL | both ranges | 0.057 LSB | 0.121 LSB | 0.5 LSB | schematic, extracted array | U, ff_cold, 1 mA |
+| INL | both ranges, end-point line | 0.084 LSB | 0.098 LSB | | schematic, extracted array | U, ss_cold, 2 mA |
+| DNL with mismatch | 10 fixed seeds at tt, both ranges | | 0.307 LSB | 0.5 LSB | schematic, extracted array | U and X, 1 mA, sample 10 |
+| INL with mismatch | 10 fixed seeds at tt, both ranges | | 0.322 LSB | 1.0 LSB | schematic, extracted array | U and X, 1 mA, sample 5 |
+| settling of a full-scale step | to 0.5 LSB after the clock edge | 1.63 ns | 1.88 ns | 4.0 ns | schematic, extracted array | U, ss_hot |
+| clock feedthrough | largest disturbance in an update with no code change | 0.160 LSB | 0.180 LSB | 0.25 LSB | schematic, extracted array | U, ff_cold |
+| settled conversion error | held codes with major carries, both ranges | 0.053 LSB | 0.062 LSB | 0.25 LSB at tt, 0.5 LSB | schematic, extracted array | U, ss_cold |
+| SFDR | 10.01 MHz tone, 200 MS/s, DC to 100 MHz, both ranges | 67.5 dB | 64.0 dB | 48 dB | model | U, ss_cold |
+| second harmonic | 10.01 MHz tone, 200 MS/s, both ranges | -68.4 dBc | -64.0 dBc | | model | U, ss_cold, 2 mA |
+| settled DNL | nominal ramp, last fifth of each update before the next clock edge, both ranges | 0.043 LSB | 0.083 LSB | | schematic, extracted array | U, ss_cold, 2 mA |
+| model against transistors | largest code-by-code DNL difference on the same ramp | 0.065 LSB | 0.139 LSB | 0.15 LSB | model and schematic | U, ff_cold, 1 mA |
+| power | 10 MHz tone, 2 mA range, both supplies | 5.92 mW | | 10 mW | schematic, extracted array | U, tt only |
+| headroom at code 255 | smallest VDS - Vdsat of a source or cascode | 222 mV | 172 mV | | schematic, extracted array | U, ss_cold |
+| process class | detector class against the corner's process | right | right at every corner | | schematic | U |
+| detector margin | sensed ratio from the trip it must not cross | 12.7 % | 12.7 % | 8 % | schematic | U, tt |
+| detector margin, typical die | -40 and 85 C, 1.7 and 1.9 V | | 10.2 % | 8 % | schematic | U, tt at 85 C and 1.9 V |
+| comparator hysteresis | rising over falling trip, both comparators | 1.6 % | 1.56 to 1.87 % | 0.5 to 3 % | schematic | U |
+| comparator booster gain | loop gain at DC at the trip, both comparators | 38.4 dB | 34.8 dB | 20 dB | schematic | U, ss_cold |
+| comparator input impedance | at the trip, 1 kHz | 256 ohm | 510 ohm | | schematic | U, ss_hot |
+| reference start-up | to 90 % of its current after the supply | 98.5 ns | 109.1 ns | 300 ns | schematic | U, ss_hot |
+| loop phase margin | worst loop of the IP | 70.8 deg | 62.6 deg | 45 deg | schematic | U, ff_cold |
+| calibration time | rst_n release at 40 ns to cal_done, linearity runs | 360 ns | 385 ns | | schematic, logic through d_cosim | U, ss_hot |
+| calibration logic timing | stock OpenROAD flow on sky130hd, slow and fast Liberty | | setup +0.232 ns, hold +0.140 ns | 0 ns | flow | U |
+| unary array area | drawn, 7 x 32 units | 11,444 um2 | | | layout | U |
+| decoupling area | drawn, two ts_decap leaves | 0.333 mm2 | | | layout | doc/ts_decap.md |
 
-Rows marked a28596f come from the detector runs of that commit, made after the comparators' booster
-and the vref amplifier changed (README, Detector). The mismatch figures are the worst of the 10
-samples in each range. Gain error, headroom and the calibration time are given for the integrator
-and judged by no row.
+The mismatch figures are the worst of the 10 samples in each range: 19 of the 20 ramps come from
+run U and sample 4 of the 1 mA range from run X (0.298 LSB DNL, 0.268 LSB INL). Gain error,
+headroom, the settled DNL and the calibration time are given for the integrator and judged by no
+row. The model's figures come from block runs that keep their own supplies of 0.5 ohm and 200 pF
+without the pins, and read the same as on ideal supplies (doc/notes/model-agreement-package.md).
 
 The typical SFDR of 67.5 dB is the quantisation floor of the 205/4096 tone, not a distortion
 figure. Ideal 8-bit codes of the same tone give 67.40 dB, with the largest spur at bin 865, so a
-run at 67.5 dB shows no distortion above the floor. The worst figure, 62.9 dB at ss_cold in the
-2 mA range, is set by the second harmonic. Run R (the model bench at commit 3eb4b86, whose block
-runs hold each code three updates) reads 64.0 dB there, and a second harmonic of -74.8 and
--68.4 dBc at tt (1 and 2 mA), -68.1 and -64.0 dBc at ss_cold, -73.2 and -66.7 dBc at ss_hot and
--86.6 and -77.0 dBc at ff_cold. It comes from the unary cells' switching charge, whose turn-off
-removes more charge than the turn-on adds (doc/notes/model-second-harmonic.md).
+run at 67.5 dB shows no distortion above the floor. The worst figure, 64.0 dB at ss_cold in the
+2 mA range, is set by the second harmonic. Run U reads a second harmonic of -74.8 and -68.4 dBc
+at tt (1 and 2 mA), -68.1 and -64.0 dBc at ss_cold, -73.2 and -66.7 dBc at ss_hot and -86.6 and
+-77.0 dBc at ff_cold. It comes from the unary cells' switching charge, whose turn-off removes
+more charge than the turn-on adds (doc/notes/model-second-harmonic.md). Run M, before the block
+runs held each code three updates, read 62.9 dB at ss_cold, 2 mA.
 
 The settled DNL is taken from the last fifth of each update, closed by the clock edge that
-launches the next code. It reads 0.059 LSB in the 1 mA range and 0.047 LSB in the 2 mA range at tt
-(run P, `signoff sim signoff/tinfoil_steer.toml linearity --corner tt --samples 0 -j 1`) and
-0.032 LSB at ss_cold in the 1 mA range (run T, the same with `--corner ss_cold --at range_ma=1`), on the
-harness with the package and without on-chip decoupling, where the same run reads a DNL of 0.238
-and 0.147 LSB against 0.059 and 0.065 LSB in run M on ideal supplies
-(doc/notes/model-agreement-package.md).
+launches the next code. In run U it reads 0.045 and 0.043 LSB at tt (1 and 2 mA), 0.033 and
+0.083 LSB at ss_cold, 0.026 and 0.057 LSB at ss_hot and 0.075 and 0.046 LSB at ff_cold.
 
 ## Curves
 
-The curves are made by doc/plots.py from the output of run M (transistor ramps, step and model
-tone) and run N (ramps with the calibration held off). Every plot carries its run in its corner.
+The curves are made by doc/plots.py from the output of run U (transistor ramps, step and model
+tone, with the package and ts_decap), except the DNL at each corner, which still comes from run M
+and run N (ramps with the calibration on and held off, ideal supplies). Every plot carries its run
+in its corner.
 
 DNL and INL against code at tt and at the worst corner, with the model's DNL on the same ramp:
 
@@ -168,6 +175,14 @@ calibration table is made at reltol 1e-4 (README, calibration effect).
 The full-scale step at tt and at the slowest corner, with the 0.5 LSB band:
 
 ![full-scale step](plots/step.png)
+
+The settling time is read within the update after each edge, as the settle row reads it. The
+short spikes 2.5 ns before each step are the next code's data, which move at the falling clock
+edge: with all eight inputs moving at once, the output moves by 0.72 to 1.60 LSB at its peak and
+stays beyond 0.5 LSB for 105 to 171 ps, at 497.6 and 517.6 ns in run U's step waves at the four
+corners, and the mean of its update moves by at most 0.004 LSB. No row judges it; the ramps'
+DNL, taken from each update's mean, includes it. On ideal supplies (run M) it stayed within the
+0.5 LSB band.
 
 The model's spectrum of the 10.01 MHz tone at tt in both ranges:
 
@@ -212,6 +227,10 @@ class, and the detector's class. It computes each update's mean output exactly f
 The unary array is drawn in 77.0 by 148.6 um (11,444 um2): seven 32-unit cells with
 common-centroid sources in eight rows, shared cascodes, edge dummies, the calibration devices, each
 switch pair in its own n-well, and the outp and outn rails between two vssa shields. DRC is clean
-in the KLayout deck and in Magic and LVS matches (run M). The other blocks are schematics.
+in the KLayout deck and in Magic and LVS matches (run U). ts_decap is drawn too, 419.8 by 396.9 um
+a leaf, one between vddd and vssd and one between vdda and vssa, with zero DRC errors in KLayout
+and in Magic and an LVS match (run U, doc/ts_decap.md). The other blocks are schematics.
 
 ![unary array layout](ts_unary_array.png)
+
+![ts_decap layout](ts_decap.png)
