@@ -292,9 +292,10 @@ the extracted ts_decap, the rest schematic, with the package of benches/harness.
      - The model's carry charges were measured on the ramp that then judged them, so the agreement
        row was partly true by construction.
      - ``make tone`` runs the whole circuit on transistors through a 1024-update tone and the model
-       on the same codes. At tt hd2 reads -76.4 and -71.8 dBc on the transistors against -75.4 and
-       -68.7 dBc in the model (1 and 2 mA).
-     - ``make tone``, outside CI. The slow and fast corners are not run yet (signoff/pending).
+       on the same codes. With the package and ts_decap (run Z) hd2 reads -71.2 to -77.9 dBc on
+       the transistors over the four corners and both ranges, against -64.2 to -84.5 dBc in the
+       model, which reads 5 to 7 dB more at the slow corners.
+     - ``make tone``, outside CI, at every locked corner in both ranges.
    * - T4
      - medium
      - The model bench's SFDR sat at the quantisation floor of its tone in most runs, and the

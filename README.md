@@ -300,22 +300,35 @@ prints SFDR, hd2 and hd3 for each, their differences and the largest update-by-u
 
 Ideal 8-bit codes of this tone give 65.8 dB SFDR (largest spur at bin 415), hd2 -96.3 dBc and hd3
 -78.6 dBc, so an SFDR near 66 dB is the quantisation floor and hd2 is the figure that shows
-distortion. Run Q is `signoff sim benches/tone.toml tone --corner tt --at range_ma=2` and the same
-with range_ma=1, on the tree of commit e1d79f6. The transistors are the schematic with the extracted
-array, in the harness with the package and without on-chip decoupling. The model's block runs have
-no package.
+distortion. Run Z is `make tone` at every locked corner in both ranges on the tree of commit
+afd5d8b (`TONE_CORNERS=ss_cold,ss_hot,ff_cold JOBS=6`, then `TONE_CORNERS=tt JOBS=2`). The
+transistors are the schematic with the extracted array and the extracted ts_decap, in the harness
+with the package. The model's block runs keep their own supplies without the pins.
 
 | corner | range | SFDR, transistors | SFDR, model | hd2, transistors | hd2, model | hd3, transistors | hd3, model | largest update difference |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 mA | 66.1 dB | 66.1 dB | -76.4 dBc | -75.4 dBc | -75.2 dBc | -75.8 dBc | 0.169 LSB |
-| tt | 2 mA | 66.2 dB | 66.2 dB | -71.8 dBc | -68.7 dBc | -81.5 dBc | -76.5 dBc | 0.147 LSB |
+| tt | 1 mA | 66.1 dB | 66.1 dB | -76.5 dBc | -75.4 dBc | -78.3 dBc | -75.8 dBc | 0.098 LSB |
+| tt | 2 mA | 66.2 dB | 66.2 dB | -74.0 dBc | -68.7 dBc | -80.6 dBc | -76.5 dBc | 0.109 LSB |
+| ss_cold | 1 mA | 65.9 dB | 66.0 dB | -74.1 dBc | -68.4 dBc | -78.6 dBc | -77.7 dBc | 0.213 LSB |
+| ss_cold | 2 mA | 66.1 dB | 64.2 dB | -71.2 dBc | -64.2 dBc | -79.7 dBc | -73.6 dBc | 0.251 LSB |
+| ss_hot | 1 mA | 66.0 dB | 66.2 dB | -75.8 dBc | -73.7 dBc | -77.5 dBc | -73.2 dBc | 0.156 LSB |
+| ss_hot | 2 mA | 66.2 dB | 66.2 dB | -72.5 dBc | -67.0 dBc | -75.0 dBc | -72.8 dBc | 0.203 LSB |
+| ff_cold | 1 mA | 66.1 dB | 66.0 dB | -77.9 dBc | -84.5 dBc | -76.8 dBc | -75.6 dBc | 0.148 LSB |
+| ff_cold | 2 mA | 66.2 dB | 66.2 dB | -76.7 dBc | -77.7 dBc | -83.2 dBc | -77.6 dBc | 0.115 LSB |
 
-At tt the model's second harmonic is 1.1 dB (1 mA) and 3.1 dB (2 mA) above the transistors', so
-the model's hd2 is on the safe side there, while single updates differ by up to 0.17 LSB. The
-clock-pin offset was 0.660 ns in both ranges, and the LSB driver crossed 0.648 ns after the clock
-pin on average over the tone's own moves. One tone at tt took under an hour on a shared machine.
-ss_cold, ss_hot and ff_cold have not been run yet. The model's second harmonic and its cause are
-in doc/notes/model-second-harmonic.md.
+On the transistors the second harmonic stays under -70 dBc at every corner in both ranges, with
+-71.2 dBc at ss_cold, 2 mA, the worst, and SFDR sits at the quantisation floor everywhere. The
+model's hd2 is 1.1 to 7.0 dB higher than the transistors' at tt, ss_cold and ss_hot, so it errs on
+the safe side there, and 1.0 and 6.7 dB lower at ff_cold, where both are under -76 dBc. Single
+updates differ by up to 0.25 LSB (ss_cold, 2 mA). The clock-pin offset was 0.53 ns at ff_cold,
+0.66 ns at tt and 0.87 to 0.90 ns at the slow corners. Each tone took under an hour on one core
+of a shared machine.
+
+Run Q, the first tt run (commit e1d79f6, package without ts_decap), read -76.4 and -71.8 dBc hd2 on
+the transistors (1 and 2 mA). ts_decap and the comparators' booster came in between, and the
+2 mA figure moved from -71.8 to -74.0 dBc. The model's second harmonic and its cause are in
+doc/notes/model-second-harmonic.md. Why the model reads 5 to 7 dB more hd2 than the transistors at
+the slow corners on this tone is not traced yet.
 
 ## Planted faults
 
@@ -337,7 +350,8 @@ the wrong class (one off at ss_hot and ff_cold, two off at both). The ramps run 
 because at the default tolerance the carries move by up to 0.03 LSB between runs of slightly
 different netlists, more than a step unit. The carry error of a carry is the larger DNL magnitude
 of codes 32k and 32k + 1, the two steps around the update in which a unary cell turns on. Run E
-is that target at commit 815c788, with the array extracted and the rest schematic. At that commit
+is that target at commit 815c788, with the array extracted and the rest schematic, on the ideal
+supplies of that commit (before the package and ts_decap). At that commit
 the pulse ran only in classes with a non-zero step. It now runs in every class, with no current
 where the step is zero, and the step table is the same.
 

@@ -102,6 +102,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) a
 | settled conversion error | held codes with major carries, both ranges | 0.053 LSB | 0.062 LSB | 0.25 LSB at tt, 0.5 LSB | schematic, extracted array | U, ss_cold |
 | SFDR | 10.01 MHz tone, 200 MS/s, DC to 100 MHz, both ranges | 67.5 dB | 64.0 dB | 48 dB | model | U, ss_cold |
 | second harmonic | 10.01 MHz tone, 200 MS/s, both ranges | -68.4 dBc | -64.0 dBc | | model | U, ss_cold, 2 mA |
+| second harmonic, transistors | 9.96 MHz tone of 1024 updates, 200 MS/s, both ranges | -74.0 dBc | -71.2 dBc | | schematic, extracted array and decoupling | Z (README, Tone on transistors), ss_cold, 2 mA |
 | settled DNL | nominal ramp, last fifth of each update before the next clock edge, both ranges | 0.043 LSB | 0.083 LSB | | schematic, extracted array | U, ss_cold, 2 mA |
 | model against transistors | largest code-by-code DNL difference on the same ramp | 0.065 LSB | 0.139 LSB | 0.15 LSB | model and schematic | U, ff_cold, 1 mA |
 | power | 10 MHz tone, 2 mA range, both supplies | 5.92 mW | | 10 mW | schematic, extracted array | U, tt only |

@@ -62,3 +62,12 @@ Not removed. No single cell parameter was found to change, so there is no local 
 of hd2 below -70 dBc is missed at tt, ss_cold and ss_hot in the 2 mA range and at ss_cold in the
 1 mA range. Next steps are a turn-on measured alone beside the carry, and a transistor tone at
 ss_cold against the model.
+
+## The transistor tone at every corner
+
+Run Z (`make tone` at every locked corner and both ranges, package and ts_decap, tree of afd5d8b)
+reads the transistors' hd2 at -71.2 dBc at ss_cold, 2 mA, against -64.2 dBc in the model on the
+same codes, and -72.5 against -67.0 dBc at ss_hot, 2 mA. On transistors every corner is under
+-70 dBc. The model reads 5 to 7 dB more hd2 than the transistors at the slow corners, so the
+turn-off charge that the block runs measure overstates what the circuit shows on a tone. Which
+part of the block-run measurement does it is not traced yet, and the model's aim stays missed.
