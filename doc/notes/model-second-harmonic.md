@@ -69,5 +69,5 @@ Run Z (`make tone` at every locked corner and both ranges, package and ts_decap,
 reads the transistors' hd2 at -71.2 dBc at ss_cold, 2 mA, against -64.2 dBc in the model on the
 same codes, and -72.5 against -67.0 dBc at ss_hot, 2 mA. On transistors every corner is under
 -70 dBc. The model reads 5 to 7 dB more hd2 than the transistors at the slow corners, so the
-turn-off charge that the block runs measure overstates what the circuit shows on a tone. Which
-part of the block-run measurement does it is not traced yet, and the model's aim stays missed.
+charges that the block runs give the model make more second harmonic than the circuit shows on a
+tone. Which of them does it is not traced yet, and the model's aim stays missed.
