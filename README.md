@@ -379,21 +379,16 @@ came from the clocked driver output and the state tap on the latch node, and was
 
 `make calibration-effect PART=mismatch` runs the ten mismatch samples of the dnl_mismatch row at tt
 in both ranges, with the calibration on and held off, and writes the worst DNL and the worst carry
-of each sample side by side (build/calibration/mismatch.md). Only part of it has run so far (run V:
-the mismatch part at reltol 1e-4 on a trial merge whose circuit is that of run U, with the package
-and ts_decap, extracted array, stopped after the runs below to leave the machine to CI):
-
-| run | raw worst DNL | calibrated worst DNL | raw worst carry | calibrated worst carry |
-| --- | --- | --- | --- | --- |
-| nominal, 1 mA | 0.077 (code 33) | 0.076 (code 16) | 0.077 | 0.065 |
-| nominal, 2 mA | 0.091 (code 224) | 0.050 (code 224) | 0.091 | 0.050 |
-| sample 1, 1 mA | 0.236 (code 224) | 0.247 (code 32) | 0.236 | 0.247 |
-| sample 2, 1 mA | 0.128 (code 33) | 0.156 (code 128) | 0.128 | 0.156 |
-
-All figures are LSB. On nominal devices the step takes 0.04 LSB off the worst carry in the 2 mA
-range. In the two samples that have run, the worst code is set by the mismatch of the unary cells,
-which a step per class cannot know, and the calibrated figure is 0.01 to 0.03 LSB worse. The
-remaining 36 ramps are listed in signoff/pending.
+of each sample side by side (build/calibration/mismatch.md). Run Y ran all 40 ramps at the rows'
+default tolerance on the tree of afd5d8b. Its calibrated ramps read the same worst DNL as run U
+and run X, but its held-off ramps are not the same dies: the held-off copy synthesises other logic,
+the cosimulated logic's boundary then has other hd inverters (72 MOS against 90), and the ramps of
+one sample differ by up to 0.43 LSB away from every carry, which a step of about 0.03 of a unit
+cannot do. ngspice most likely hands the converter's devices other mismatch draws there
+(doc/notes/calibration-mismatch-draws.md). The table therefore says nothing yet about what the
+calibration does on a die with mismatch, and it stays in signoff/pending. On nominal devices
+(run V, reltol 1e-4) the step takes the worst carry from 0.091 to 0.050 LSB in the 2 mA range and
+from 0.077 to 0.065 LSB in the 1 mA range.
 
 ## Crossings
 
