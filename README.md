@@ -300,8 +300,9 @@ prints SFDR, hd2 and hd3 for each, their differences and the largest update-by-u
 
 Ideal 8-bit codes of this tone give 65.8 dB SFDR (largest spur at bin 415), hd2 -96.3 dBc and hd3
 -78.6 dBc, so an SFDR near 66 dB is the quantisation floor and hd2 is the figure that shows
-distortion. Run Z is `make tone` at every locked corner in both ranges on the tree of commit
-afd5d8b (`TONE_CORNERS=ss_cold,ss_hot,ff_cold JOBS=6`, then `TONE_CORNERS=tt JOBS=2`). The
+distortion. Run Z is `make tone` at every locked corner in both ranges (`TONE_CORNERS=ss_cold,ss_hot,ff_cold
+JOBS=6` from the working tree that became commit afd5d8b, then `TONE_CORNERS=tt JOBS=2` at
+06394a8, whose circuit and benches are the same). The
 transistors are the schematic with the extracted array and the extracted ts_decap, in the harness
 with the package. The model's block runs keep their own supplies without the pins.
 
@@ -380,11 +381,13 @@ came from the clocked driver output and the state tap on the latch node, and was
 `make calibration-effect PART=mismatch` runs the ten mismatch samples of the dnl_mismatch row at tt
 in both ranges, with the calibration on and held off, and writes the worst DNL and the worst carry
 of each sample side by side (build/calibration/mismatch.md). Run Y ran all 40 ramps at the rows'
-default tolerance on the tree of afd5d8b. Its calibrated ramps read the same worst DNL as run U
-and run X, but its held-off ramps are not the same dies: the held-off copy synthesises other logic,
-the cosimulated logic's boundary then has other hd inverters (72 MOS against 90), and the ramps of
-one sample differ by up to 0.43 LSB away from every carry, which a step of about 0.03 of a unit
-cannot do. ngspice most likely hands the converter's devices other mismatch draws there
+default tolerance on the tree of afd5d8b. Eight of its calibrated ramps ran over the bench's
+30-minute limit on a busy machine and were run again in fresh copies of the same tree. Its
+calibrated ramps read the same worst DNL as run U and run X, but its held-off ramps are most
+likely not the same dies: the held-off copy synthesises other logic, the cosimulated logic's
+boundary then has other hd inverters (72 MOS against 90), and the two ramps of sample 4 (1 mA) sit
+0.43 LSB apart at code 126, away from every carry, which a step of about 0.03 of a unit cannot
+do. ngspice most likely hands the converter's devices other mismatch draws there
 (doc/notes/calibration-mismatch-draws.md). The table therefore says nothing yet about what the
 calibration does on a die with mismatch, and it stays in signoff/pending. On nominal devices
 (run V, reltol 1e-4) the step takes the worst carry from 0.091 to 0.050 LSB in the 2 mA range and

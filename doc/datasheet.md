@@ -124,7 +124,8 @@ The mismatch figures are the worst of the 10 samples in each range: 19 of the 20
 run U and sample 4 of the 1 mA range from run X (0.298 LSB DNL, 0.268 LSB INL). Gain error,
 headroom, the settled DNL and the calibration time are given for the integrator and judged by no
 row. The model's figures come from block runs that keep their own supplies of 0.5 ohm and 200 pF
-without the pins, and read the same as on ideal supplies (doc/notes/model-agreement-package.md).
+without the pins, and read the same as run R, the model bench at commit 3eb4b86 before the package
+(doc/notes/model-agreement-package.md).
 
 The typical SFDR of 67.5 dB is the quantisation floor of the 205/4096 tone, not a distortion
 figure. Ideal 8-bit codes of the same tone give 67.40 dB, with the largest spur at bin 865, so a

@@ -65,7 +65,7 @@ ss_cold against the model.
 
 ## The transistor tone at every corner
 
-Run Z (`make tone` at every locked corner and both ranges, package and ts_decap, tree of afd5d8b)
+Run Z (`make tone` at every locked corner and both ranges, package and ts_decap, circuit of afd5d8b)
 reads the transistors' hd2 at -71.2 dBc at ss_cold, 2 mA, against -64.2 dBc in the model on the
 same codes, and -72.5 against -67.0 dBc at ss_hot, 2 mA. On transistors every corner is under
 -70 dBc. The model reads 5 to 7 dB more hd2 than the transistors at the slow corners, so the
