@@ -190,6 +190,16 @@ def collect_mismatch(work):
     return table
 
 
+def mismatch_variants(chosen):
+    """The mismatch part's variants that --variant names, or both when it names none."""
+    if not chosen:
+        return MISMATCH_VARIANTS
+    unknown = sorted(set(chosen) - set(MISMATCH_VARIANTS))
+    if unknown:
+        raise TableError(f"the mismatch part runs only {', '.join(MISMATCH_VARIANTS)}, not {', '.join(unknown)}")
+    return tuple(variant for variant in MISMATCH_VARIANTS if variant in chosen)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", default=str(ROOT / "build/calibration"), help="folder for the copies")
@@ -207,12 +217,18 @@ def main(argv=None):
     corners = args.part in ("corners", "both")
     mismatch = args.part in ("mismatch", "both")
 
+    if mismatch and not args.collect_only:
+        try:
+            mismatch_variants(args.variant)
+        except TableError as error:
+            print(f"calibration_effect: {error}", file=sys.stderr)
+            return 2
     if not args.collect_only:
         if corners:
             for variant in args.variant or PLAN:
                 run_variant(variant, work, args.jobs, args.options)
         if mismatch:
-            for variant in MISMATCH_VARIANTS:
+            for variant in mismatch_variants(args.variant):
                 run_mismatch(variant, work, args.jobs, args.options)
     try:
         table = collect(work) if corners else None

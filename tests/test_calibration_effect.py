@@ -130,3 +130,51 @@ def test_missing_sample_fails_the_mismatch_table(tmp_path, capsys):
     ce.sample_codes_file(tmp_path, "calibrated", 2, 7).unlink()
     assert ce.main(["--collect-only", "--part", "mismatch", "--work", str(tmp_path)]) == 2
     assert "sample_7" in capsys.readouterr().err
+
+
+def test_mismatch_part_runs_the_named_variant_only():
+    assert ce.mismatch_variants(None) == ("calibrated", "held_off")
+    assert ce.mismatch_variants(["held_off"]) == ("held_off",)
+    assert ce.mismatch_variants(["held_off", "calibrated"]) == ("calibrated", "held_off")
+    with pytest.raises(ce.TableError):
+        ce.mismatch_variants(["forced_slow"])
+
+
+def test_mismatch_part_refuses_a_forced_variant_before_any_run(tmp_path, capsys):
+    assert ce.main(["--part", "mismatch", "--variant", "forced_fast", "--work", str(tmp_path)]) == 2
+    assert "forced_fast" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def instances(text):
+    """Instance names and subcircuits of a netlist, in the order ngspice expands them."""
+    lines, joined = text.splitlines(), []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line)
+    return [(fields[0], fields[-1]) for fields in (line.split() for line in joined) if fields[0][0] in "XxMm"]
+
+
+def test_held_off_patch_keeps_every_device_in_its_place(tmp_path):
+    # ngspice draws a sample's mismatch in the order of instantiation, so the held-off copy must
+    # instantiate the same devices in the same order to be the same die.
+    import shutil
+    import subprocess
+
+    shutil.copytree(ROOT / "spice", tmp_path / "spice")
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    subprocess.run(["patch", "-p1", "--forward", "-s", "-i", str(ROOT / ce.PLAN["held_off"][0])],
+                   cwd=tmp_path, check=True)
+    for folder in ("spice", "rtl"):
+        for product in sorted((ROOT / folder).iterdir()):
+            copy = tmp_path / folder / product.name
+            if product.suffix == ".spice":
+                assert instances(copy.read_text()) == instances(product.read_text())
+            elif folder == "rtl":
+                assert copy.read_text() == product.read_text()
+    patched = (tmp_path / "spice/tinfoil_steer.spice").read_text()
+    assert patched != (ROOT / "spice/tinfoil_steer.spice").read_text()
+    core = [line for line in patched.splitlines() if line.startswith("+ vssd")]
+    assert core and core[0].split()[1:13] == ["vssd"] * 12
