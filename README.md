@@ -376,22 +376,50 @@ the ramp, and one step per class and range can follow neither
 circuit's raw carry error was 0.16 to 0.28 LSB and its calibrated DNL up to 0.39 LSB. Most of it
 came from the clocked driver output and the state tap on the latch node, and was removed there.
 
+Run E held the step off with a patch of the RTL. The held-off patch now ties the core's pulse,
+step and direction inputs to vssd and leaves the logic as it is (below). With the package and
+ts_decap this table has not been made again at reltol 1e-4. Run AD is the calibrated and the
+held-off variants at reltol 1e-4 on commit 8dbb886, four ramps at once in each, and only the two
+calibrated tt ramps finished within the linearity bench's 30 minutes: a worst carry of 0.065 LSB
+in the 1 mA range and 0.050 LSB in the 2 mA range. At the rows' default tolerance, run AC and run U
+give the held-off and calibrated worst DNL at every corner (datasheet, curves).
+
 ### On a die with mismatch
 
 `make calibration-effect PART=mismatch` runs the ten mismatch samples of the dnl_mismatch row at tt
 in both ranges, with the calibration on and held off, and writes the worst DNL and the worst carry
-of each sample side by side (build/calibration/mismatch.md). Run Y ran all 40 ramps at the rows'
-default tolerance on the tree of afd5d8b. Eight of its calibrated ramps ran over the bench's
-30-minute limit on a busy machine and were run again in fresh copies of the same tree. Its
-calibrated ramps read the same worst DNL as run U and run X, but its held-off ramps are most
-likely not the same dies: the held-off copy synthesises other logic, the cosimulated logic's
-boundary then has other hd inverters (72 MOS against 90), and the two ramps of sample 4 (1 mA) sit
-0.43 LSB apart at code 126, away from every carry, which a step of about 0.03 of a unit cannot
-do. ngspice most likely hands the converter's devices other mismatch draws there
-(doc/notes/calibration-mismatch-draws.md). The table therefore says nothing yet about what the
-calibration does on a die with mismatch, and it stays in signoff/pending. On nominal devices
-(run V, reltol 1e-4) the step takes the worst carry from 0.091 to 0.050 LSB in the 2 mA range and
-from 0.077 to 0.065 LSB in the 1 mA range.
+of each sample side by side (build/calibration/mismatch.md). The held-off copy ties the core's
+pulse, step and direction inputs to vssd and changes nothing else, so that each device draws the
+same mismatch as in the product. A copy with other RTL once drew other dies
+(doc/notes/calibration-mismatch-draws.md, run AA). The calibrated ramps are run Y's (tree of
+afd5d8b, the rows' default tolerance, the same worst DNL as run U and run X). The held-off ramps
+are run AB, `python3 python/calibration_effect.py --part mismatch --variant held_off --options ""
+--jobs 7` on the code of commit 8dbb886 on 2026-12-24; the product's netlists have not changed
+since afd5d8b. Schematic with the array extracted, package and
+ts_decap in place. Figures in LSB:
+
+| range | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | mean |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 1 mA | held off | 0.265 | 0.159 | 0.179 | 0.283 | 0.334 | 0.286 | 0.192 | 0.292 | 0.147 | 0.322 | 0.246 |
+| 1 mA | calibrated | 0.244 | 0.149 | 0.170 | 0.298 | 0.297 | 0.294 | 0.187 | 0.271 | 0.146 | 0.307 | 0.236 |
+| 2 mA | held off | 0.130 | 0.098 | 0.086 | 0.266 | 0.202 | 0.267 | 0.156 | 0.137 | 0.149 | 0.150 | 0.164 |
+| 2 mA | calibrated | 0.168 | 0.102 | 0.086 | 0.234 | 0.260 | 0.225 | 0.160 | 0.184 | 0.106 | 0.168 | 0.169 |
+
+Away from the carries the two ramps of each sample agree to within 0.016 LSB, so they are the same
+die. The step moves every carry by about what it moves on nominal devices: -0.040 LSB at code 32k
+and +0.039 LSB at 32k + 1 in the 2 mA range, +0.016 and -0.014 LSB in the 1 mA range (sd 0.010 to
+0.012 over the 70 carries of each range). That is against the sign of the carries' mean raw
+error (+0.044 LSB in the 2 mA range, -0.041 LSB in the 1 mA range), so the step takes out the
+part that every die shares. The cells' current mismatch spreads the raw DNL at the carries by an
+sd of 0.086 LSB (2 mA) and 0.116 LSB (1 mA), two to seven times the step. A die's worst DNL
+therefore moves by up to 0.06 LSB either way, and the mean worst DNL stays within 0.01 LSB. The
+process class cannot see a die's mismatch, and the calibration does not correct it. On nominal
+devices at reltol 1e-4 the step takes the worst carry from 0.091 to 0.050 LSB in the 2 mA range and
+from 0.077 to 0.065 LSB in the 1 mA range (run V: the nominal ramps of the mismatch part on a trial
+merge whose circuit is that of run U, held off by the RTL patch of that time). At the rows' default
+tolerance, the nominal tt ramps of run AB (held off) and of run U (calibrated) read 0.099 against
+0.057 LSB in the 2 mA range and 0.073 against 0.085 LSB in the 1 mA range; at that tolerance the
+carries move by up to 0.03 LSB between runs of slightly different netlists.
 
 ## Crossings
 

@@ -15,9 +15,11 @@ corner. Run U is `.ci/run` on a clean clone of commit fdc5568 on 2026-12-24. Run
 `signoff sim signoff/tinfoil_steer.toml linearity --corner tt --at range_ma=1 --samples 4` at
 commit 8a1bc15 with the waveform digits of doc/notes/wave-time-digits.md, which gives the one
 mismatch sample that run U could not read. Run M is `.ci/run` at commit 0786040 on 2026-12-23,
-before the package, on ideal supplies with 200 pF at the pins. Run N is `python3
-python/calibration_effect.py --variant held_off --jobs 2 --options ""` at commit e8ad025, the
-linearity ramp with the calibration step held at zero, also on ideal supplies.
+before the package, on ideal supplies with 200 pF at the pins. Run AC is `python3
+python/calibration_effect.py --part corners --variant held_off --jobs 8 --options ""` at commit
+8dbb886, the linearity ramp with the core's calibration inputs tied low, so that the step is zero,
+with the package and ts_decap. Runs Y and AB are the mismatch samples with the calibration on and
+held off (README, calibration effect).
 
 ## Block diagram
 
@@ -143,9 +145,8 @@ launches the next code. In run U it reads 0.045 and 0.043 LSB at tt (1 and 2 mA)
 ## Curves
 
 The curves are made by doc/plots.py from the output of run U (transistor ramps, step and model
-tone, with the package and ts_decap), except the DNL at each corner, which still comes from run M
-and run N (ramps with the calibration on and held off, ideal supplies). Every plot carries its run
-in its corner.
+tone, with the package and ts_decap). The DNL at each corner takes its held-off ramps from run AC.
+Every plot carries its run in its corner.
 
 DNL and INL against code at tt and at the worst corner, with the model's DNL on the same ramp:
 
@@ -153,26 +154,33 @@ DNL and INL against code at tt and at the worst corner, with the model's DNL on 
 
 ![DNL and INL, 1 mA](plots/dnl_inl_1ma.png)
 
-DNL at each corner with the calibration on and held off (2 mA range). Run N holds the step at zero
-in every class and range, so its ramps show the raw carry error:
+DNL at each corner with the calibration on (run U) and held off (run AC), 2 mA range. Run AC holds
+the step at zero in every class and range, so its ramps show the raw carry error:
 
 ![DNL at each corner](plots/dnl_corners.png)
 
-The worst DNL of each ramp, with the calibration held off (run N) and on (run M), both at the
-default tolerance of the rows:
+The worst DNL of each ramp, with the calibration held off (run AC) and on (run U), both with the
+package and ts_decap and at the default tolerance of the rows:
 
 | corner | 1 mA held off | 1 mA on | 2 mA held off | 2 mA on |
 | --- | --- | --- | --- | --- |
-| tt | 0.057 LSB | 0.059 LSB | 0.108 LSB | 0.065 LSB |
-| ss_cold | 0.123 LSB | 0.123 LSB | 0.097 LSB | 0.118 LSB |
-| ss_hot | 0.055 LSB | 0.055 LSB | 0.120 LSB | 0.062 LSB |
-| ff_cold | 0.072 LSB | 0.076 LSB | 0.107 LSB | 0.090 LSB |
+| tt | 0.081 LSB | 0.085 LSB | 0.099 LSB | 0.057 LSB |
+| ss_cold | 0.119 LSB | 0.091 LSB | 0.112 LSB | 0.097 LSB |
+| ss_hot | 0.070 LSB | 0.081 LSB | 0.121 LSB | 0.065 LSB |
+| ff_cold | 0.126 LSB | 0.121 LSB | 0.105 LSB | 0.076 LSB |
 
-In the 2 mA range the step removes about 0.04 LSB from the carries at tt and ss_hot. At ss_cold
-the worst code moves from the carry at 32 (held off) to code 225 (on), and in the 1 mA range the
-steps are zero (slow) or one and two units, so the worst DNL hardly moves. At this tolerance the
-carries move by up to 0.03 LSB between runs of slightly different netlists, so the project's
-calibration table is made at reltol 1e-4 (README, calibration effect).
+In the 2 mA range the step takes 0.015 to 0.056 LSB off the worst DNL at every corner, and nearly
+halves it at ss_hot. In the 1 mA range the steps are zero (slow) or one and two units, and the
+worst DNL moves by 0.028 LSB at most, down at ss_cold and ff_cold and up by 0.004 and 0.011 LSB
+at tt and ss_hot. At this tolerance the carries move by up to 0.03 LSB between runs of slightly different
+netlists, so the project's calibration table is made at reltol 1e-4 (README, calibration effect).
+
+On a die with mismatch (ten samples at tt, README), the step moves each carry by the same amount
+as on nominal devices, -0.040 LSB at the turn-on code in the 2 mA range and +0.016 LSB in the
+1 mA range, but the unary cells' current mismatch spreads the carries by an sd of 0.09 to 0.12
+LSB. The mean worst DNL of the ten samples is 0.164 LSB held off and 0.169 LSB calibrated in the
+2 mA range, and 0.246 against 0.236 LSB in the 1 mA range (runs Y and AB). The calibration takes
+out the carry error that every die of a class shares; it does not correct a die's mismatch.
 
 The full-scale step at tt and at the slowest corner, with the 0.5 LSB band:
 

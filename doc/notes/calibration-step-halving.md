@@ -35,3 +35,14 @@ current, which halves the step that the first sizing assumed.
 This is the first of the recorded attempts and the miss stays on signoff/pending. The next
 attempts go at the causes: the pair that reads high together (the carry transient's tail into the
 following update) and the slope along the ramp, which a per-cell step size would follow.
+
+## With the package
+
+Run AD is `python3 python/calibration_effect.py --part corners --variant calibrated` and
+`--variant held_off` at reltol 1e-4 on commit 8dbb886, with the package and ts_decap, four ramps
+at once in each. Only the calibrated tt ramps finished within the linearity bench's 30 minutes
+(worst carry 0.065 LSB at 1 mA and 0.050 LSB at 2 mA), so the table of this note has not been made
+again. The calibrated 1 mA ramp shows the slope along the ramp more clearly than before: the DNL
+at the seven carries runs from -0.040 LSB at code 32 to +0.065 LSB at code 224, about 0.018 LSB a
+carry. A step that is the same for every cell can at best centre that line, which leaves about
+0.053 LSB at both ends.
