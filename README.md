@@ -395,8 +395,8 @@ same mismatch as in the product. A copy with other RTL once drew other dies
 afd5d8b, the rows' default tolerance, the same worst DNL as run U and run X). The held-off ramps
 are run AB, `python3 python/calibration_effect.py --part mismatch --variant held_off --options ""
 --jobs 7` on the code of commit 8dbb886 on 2026-12-24; the product's netlists have not changed
-since afd5d8b. Schematic with the array extracted, package and
-ts_decap in place. Figures in LSB:
+since afd5d8b. Both are the schematic with the array extracted, with the package and ts_decap.
+Figures in LSB:
 
 | range | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | mean |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -417,9 +417,9 @@ process class cannot see a die's mismatch, and the calibration does not correct 
 devices at reltol 1e-4 the step takes the worst carry from 0.091 to 0.050 LSB in the 2 mA range and
 from 0.077 to 0.065 LSB in the 1 mA range (run V: the nominal ramps of the mismatch part on a trial
 merge whose circuit is that of run U, held off by the RTL patch of that time). At the rows' default
-tolerance, the nominal tt ramps of run AB (held off) and of run U (calibrated) read 0.099 against
-0.057 LSB in the 2 mA range and 0.073 against 0.085 LSB in the 1 mA range; at that tolerance the
-carries move by up to 0.03 LSB between runs of slightly different netlists.
+tolerance, the worst carry of the nominal tt ramps of run AB (held off) and of run U (calibrated)
+reads 0.099 against 0.057 LSB in the 2 mA range and 0.073 against 0.085 LSB in the 1 mA range. At
+that tolerance the carries move by up to 0.03 LSB between runs of slightly different netlists.
 
 ## Crossings
 

@@ -172,8 +172,9 @@ package and ts_decap and at the default tolerance of the rows:
 In the 2 mA range the step takes 0.015 to 0.056 LSB off the worst DNL at every corner, and nearly
 halves it at ss_hot. In the 1 mA range the steps are zero (slow) or one and two units, and the
 worst DNL moves by 0.028 LSB at most, down at ss_cold and ff_cold and up by 0.004 and 0.011 LSB
-at tt and ss_hot. At this tolerance the carries move by up to 0.03 LSB between runs of slightly different
-netlists, so the project's calibration table is made at reltol 1e-4 (README, calibration effect).
+at tt and ss_hot. At this tolerance the carries move by up to 0.03 LSB between runs of slightly
+different netlists, so the project's calibration table is made at reltol 1e-4 (README,
+calibration effect).
 
 On a die with mismatch (ten samples at tt, README), the step moves each carry by the same amount
 as on nominal devices, -0.040 LSB at the turn-on code in the 2 mA range and +0.016 LSB in the
