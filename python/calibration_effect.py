@@ -217,19 +217,17 @@ def main(argv=None):
     corners = args.part in ("corners", "both")
     mismatch = args.part in ("mismatch", "both")
 
-    if mismatch and not args.collect_only:
+    if not args.collect_only:
         try:
-            mismatch_variants(args.variant)
+            samples_to_run = mismatch_variants(args.variant) if mismatch else ()
         except TableError as error:
             print(f"calibration_effect: {error}", file=sys.stderr)
             return 2
-    if not args.collect_only:
         if corners:
             for variant in args.variant or PLAN:
                 run_variant(variant, work, args.jobs, args.options)
-        if mismatch:
-            for variant in mismatch_variants(args.variant):
-                run_mismatch(variant, work, args.jobs, args.options)
+        for variant in samples_to_run:
+            run_mismatch(variant, work, args.jobs, args.options)
     try:
         table = collect(work) if corners else None
         samples = collect_mismatch(work) if mismatch else None

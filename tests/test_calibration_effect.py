@@ -1,5 +1,7 @@
 """Tests of the calibration table on planted carry errors."""
 
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 import calibration_effect as ce  # noqa: E402
+import merge_parallel as mp  # noqa: E402
 
 
 def write_codes(path, dnl):
@@ -148,21 +151,13 @@ def test_mismatch_part_refuses_a_forced_variant_before_any_run(tmp_path, capsys)
 
 def instances(text):
     """Instance names and subcircuits of a netlist, in the order ngspice expands them."""
-    lines, joined = text.splitlines(), []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            joined.append(line)
-    return [(fields[0], fields[-1]) for fields in (line.split() for line in joined) if fields[0][0] in "XxMm"]
+    fields = (line.split() for _, line in mp.logical_lines(text))
+    return [(line[0], line[-1]) for line in fields if line and line[0][0] in "XxMm"]
 
 
 def test_held_off_patch_keeps_every_device_in_its_place(tmp_path):
     # ngspice draws a sample's mismatch in the order of instantiation, so the held-off copy must
     # instantiate the same devices in the same order to be the same die.
-    import shutil
-    import subprocess
-
     shutil.copytree(ROOT / "spice", tmp_path / "spice")
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
     subprocess.run(["patch", "-p1", "--forward", "-s", "-i", str(ROOT / ce.PLAN["held_off"][0])],
