@@ -18,8 +18,8 @@ from calibration_effect import TableError, read_dnl  # noqa: E402
 UPDATE_NS = 5.0
 # The first code comes 57 ns after the latest cal_done of the corners (420.4 ns at ss_hot, 395.4
 # at tt, at most 400.4 over the mismatch samples). Switching in the calibration step sources at
-# cal_done kicks vbp: the output moves by 0.66 LSB and settles with a time constant of about 10 ns,
-# and code 0 needs those 57 ns to come within 0.005 LSB. A later calibration fails the run.
+# cal_done kicks vbp: the output moves most at the ends of the code range and settles with a time
+# constant of about 10 ns over the 57 ns before code 0. A later calibration fails the run.
 FIRST_DATA_NS = 477.5
 EDGE_NS = 0.1
 LSB_Q = "v(xh.xdut.xcore.bq0)"

@@ -367,3 +367,9 @@ the extracted ts_decap, the rest schematic, with the package of benches/harness.
      - python/merge_parallel.py merges the 1636 extracted devices into three. The tone's windows
        come from the bench's clock with the same offset for the model.
      - ``make extracted``, ``make tone``.
+   * - D1
+     - low
+     - README and datasheet gave the kick at cal_done as 0.66 LSB and said the resistor corner
+       cancels in the detector's ratio; neither holds.
+     - The number is withdrawn and the claim narrowed to temperature.
+     - README, doc/datasheet.md.

@@ -114,8 +114,8 @@ The booster gain is the loop gain at DC with the compare node held at mid-supply
 impedance is read at 1 kHz at the same point. The two comparators carry the same sensed current
 there, so they show the same impedance. With the resistor-loaded booster of run M the gain was
 8.1 dB at tt and about 0 dB at ss_cold, and the input impedance 2.8 to 11.4 kohm. The worst loop
-is still the vref amplifier at ff_cold. The class is right at every corner and over the typical
-range, and the slow-ramp class is right at every corner.
+is still the vref amplifier at ff_cold. The class is right at every locked corner and over the
+typical range, and the slow-ramp class is right at every locked corner.
 
 ## How it works
 
@@ -134,13 +134,14 @@ about 50 pF, which a 50 uA diode settles far too slowly (doc/notes/ts_bias-gate-
 
 The detector compares a pfet_01v8_lvt sensor current with a pnp_05v5 and res_high_po reference that
 has a delta-VBE share. The sensor's drive is set by the reference through resistors of the same
-kind, so the resistor corner and most of the temperature drift cancel in the ratio. Two
-regulated-cascode comparators at trip ratios 0.75 and 1.0 give c0 (not slow) and c1 (fast). Each
-has about 1.6 % of hysteresis on its rising trip, so that c does not chatter when the sensed ratio
-sits at a trip, and ts_pnp_ref raises ref_ok once its amplifier has settled. The cascode of each
-comparator is regulated by a one-transistor booster with an nfet current-source load, which holds
-the sensor's output 0.4 to 0.8 V below vdda and gives an input impedance of 140 to 510 ohm at the
-trip.
+kind, so most of the temperature drift cancels in the ratio. The resistor corner does not cancel.
+With typical transistors and low resistors a die sits near the slow trip, and at 1.7 V and -40 C it
+reads slow. Two regulated-cascode comparators at trip ratios 0.75 and 1.0 give c0 (not slow) and c1
+(fast). Each has about 1.6 % of hysteresis on its rising trip, so that c does not chatter when the
+sensed ratio sits at a trip, and ts_pnp_ref raises ref_ok once its amplifier has settled. The
+cascode of each comparator is regulated by a one-transistor booster with an nfet current-source
+load, which holds the sensor's output 0.4 to 0.8 V below vdda and gives an input impedance of 140 to
+510 ohm at the trip.
 
 ts_cal_logic holds reset until rst_n and ref_ok, releases it through a two-flop synchroniser,
 synchronises c[1:0] and counts 64 updates. The count restarts if c[1:0] moves in its second half,
@@ -184,9 +185,10 @@ two outputs cross low, so a pair is never off at once.
 Before cal_done the class reads typical and no calibration current flows. Calibration takes 64
 updates after rst_n and the detector's ref_ok are both high, and at most 191 if c[1:0] moves late
 in the count. In the function and linearity benches of run J cal_done rises 380 to 420 ns after
-time zero (rst_n is released at 40 ns). Switching in the calibration step at cal_done kicks the gate line vbp, which
-moves the output by about 0.66 LSB and settles with a time constant of about 10 ns, so codes should
-start about 60 ns after cal_done. The benches start them at 477.5 to 480 ns.
+time zero (rst_n is released at 40 ns). Switching in the calibration step at cal_done kicks the
+gate line vbp. The output moves most at the ends of the code range and settles with a time
+constant of about 10 ns, so codes should start about 60 ns after cal_done. The benches start them
+at 477.5 to 480 ns.
 
 ## Layout
 

@@ -109,7 +109,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) a
 | model against transistors | largest code-by-code DNL difference on the same ramp | 0.065 LSB | 0.139 LSB | 0.15 LSB | model and schematic | U, ff_cold, 1 mA |
 | power | 10 MHz tone, 2 mA range, both supplies | 5.92 mW | | 10 mW | schematic, extracted array | U, tt only |
 | headroom at code 255 | smallest VDS - Vdsat of a source or cascode | 222 mV | 172 mV | | schematic, extracted array | U, ss_cold |
-| process class | detector class against the corner's process | right | right at every corner | | schematic | U |
+| process class | detector class against the corner's process | right | right at every locked corner; a typical die with low resistors reads slow at 1.7 V, -40 C | | schematic | U |
 | detector margin | sensed ratio from the trip it must not cross | 12.7 % | 12.7 % | 8 % | schematic | U, tt |
 | detector margin, typical die | -40 and 85 C, 1.7 and 1.9 V | | 10.2 % | 8 % | schematic | U, tt at 85 C and 1.9 V |
 | comparator hysteresis | rising over falling trip, both comparators | 1.6 % | 1.56 to 1.87 % | 0.5 to 3 % | schematic | U |
@@ -201,11 +201,11 @@ The model's spectrum of the 10.01 MHz tone at tt in both ranges:
 
 ## Start-up and calibration
 
-After rst_n and the detector's ref_ok are both high, the logic counts 64 updates, restarts the
-count at most twice if the detector output moves late in it, and then holds the class and raises
-cal_done. Until then class reads typical and no calibration current flows. Switching in the
-calibration step at cal_done moves the output by about 0.66 LSB, which settles with a time
-constant of about 10 ns, so codes should start about 60 ns after cal_done.
+After rst_n and the detector's ref_ok are both high, the logic counts 64 updates, restarts the count
+at most twice if the detector output moves late in it, and then holds the class and raises cal_done.
+Until then class reads typical and no calibration current flows. Switching in the calibration step
+at cal_done kicks the gate line vbp. The output moves most at the ends of the code range and settles
+with a time constant of about 10 ns, so codes should start about 60 ns after cal_done.
 
 | class | 1 mA range | 2 mA range |
 | --- | --- | --- |
