@@ -372,4 +372,4 @@ the extracted ts_decap, the rest schematic, with the package of benches/harness.
      - README and datasheet gave the kick at cal_done as 0.66 LSB and said the resistor corner
        cancels in the detector's ratio; neither holds.
      - The number is withdrawn and the claim narrowed to temperature.
-     - README, doc/datasheet.md.
+     - README, doc/datasheet.md, run AG.

@@ -134,14 +134,17 @@ about 50 pF, which a 50 uA diode settles far too slowly (doc/notes/ts_bias-gate-
 
 The detector compares a pfet_01v8_lvt sensor current with a pnp_05v5 and res_high_po reference that
 has a delta-VBE share. The sensor's drive is set by the reference through resistors of the same
-kind, so most of the temperature drift cancels in the ratio. The resistor corner does not cancel.
-With typical transistors and low resistors a die sits near the slow trip, and at 1.7 V and -40 C it
-reads slow. Two regulated-cascode comparators at trip ratios 0.75 and 1.0 give c0 (not slow) and c1
-(fast). Each has about 1.6 % of hysteresis on its rising trip, so that c does not chatter when the
-sensed ratio sits at a trip, and ts_pnp_ref raises ref_ok once its amplifier has settled. The
-cascode of each comparator is regulated by a one-transistor booster with an nfet current-source
-load, which holds the sensor's output 0.4 to 0.8 V below vdda and gives an input impedance of 140 to
-510 ohm at the trip.
+kind, so most of the temperature drift cancels in the ratio. The resistor corner does not cancel. In
+run AG (detector bench, schematic, typical transistors) the low resistor corner leaves the ratio
+0.86 % above the slow trip at 1.8 V and 27 C and 0.23 % below it at 1.7 V and -40 C, inside the
+comparator's hysteresis, where the class depends on the way c0 came up and can read slow; the high
+corner leaves it 1.8 % below the fast trip at 1.9 V and 85 C
+(doc/notes/detector-resistor-corner.md). Two regulated-cascode comparators at trip ratios 0.75 and
+1.0 give c0 (not slow) and c1 (fast). Each has about 1.6 % of hysteresis on its rising trip, so that
+c does not chatter when the sensed ratio sits at a trip, and ts_pnp_ref raises ref_ok once its
+amplifier has settled. The cascode of each comparator is regulated by a one-transistor booster with
+an nfet current-source load, which holds the sensor's output 0.4 to 0.8 V below vdda and gives an
+input impedance of 140 to 510 ohm at the trip.
 
 ts_cal_logic holds reset until rst_n and ref_ok, releases it through a two-flop synchroniser,
 synchronises c[1:0] and counts 64 updates. The count restarts if c[1:0] moves in its second half,

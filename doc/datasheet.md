@@ -19,7 +19,9 @@ before the package, on ideal supplies with 200 pF at the pins. Run AC is `python
 python/calibration_effect.py --part corners --variant held_off --jobs 8 --options ""` at commit
 8dbb886, the linearity ramp with the core's calibration inputs tied low, so that the step is zero,
 with the package and ts_decap. Runs Y and AB are the mismatch samples with the calibration on and
-held off (README, calibration effect).
+held off (README, calibration effect). Run AG is the detector bench at commit 200f509 at tt with
+the kit's low and high resistor and capacitor corners, and at tt with typical ones
+(doc/notes/detector-resistor-corner.md).
 
 ## Block diagram
 
@@ -109,7 +111,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) a
 | model against transistors | largest code-by-code DNL difference on the same ramp | 0.065 LSB | 0.139 LSB | 0.15 LSB | model and schematic | U, ff_cold, 1 mA |
 | power | 10 MHz tone, 2 mA range, both supplies | 5.92 mW | | 10 mW | schematic, extracted array | U, tt only |
 | headroom at code 255 | smallest VDS - Vdsat of a source or cascode | 222 mV | 172 mV | | schematic, extracted array | U, ss_cold |
-| process class | detector class against the corner's process | right | right at every locked corner; a typical die with low resistors reads slow at 1.7 V, -40 C | | schematic | U |
+| process class | detector class against the corner's process | right | right at every locked corner; with low resistors a typical die sits inside the slow trip's hysteresis at 1.7 V, -40 C and can read slow | | schematic | U; AG for low resistors |
 | detector margin | sensed ratio from the trip it must not cross | 12.7 % | 12.7 % | 8 % | schematic | U, tt |
 | detector margin, typical die | -40 and 85 C, 1.7 and 1.9 V | | 10.2 % | 8 % | schematic | U, tt at 85 C and 1.9 V |
 | comparator hysteresis | rising over falling trip, both comparators | 1.6 % | 1.56 to 1.87 % | 0.5 to 3 % | schematic | U |
